@@ -1,0 +1,55 @@
+# vinstack sizer
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+WIDTHS := data/widths.tcl layout/fingers.tcl
+
+CELLS := hv_stack
+BENCHES := stack
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.mag)
+DECKS := $(BENCHES:%=build/benches/%.spice)
+
+CONFIGS := signoff/gate_channel.toml
+
+.PHONY: views test check signoff clean xschem-home
+
+views: $(NETLISTS) $(LAYOUTS) $(DECKS)
+
+# xschem exits without a netlist when HOME has no .xschem folder
+xschem-home:
+	@mkdir -p $(HOME)/.xschem
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) | xschem-home
+	@mkdir -p $(@D)
+	@echo "netlist: $*"
+	@$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) $< > build/netlist/$*.out 2>&1 || { cat build/netlist/$*.out; exit 1; }
+	@test -s $@
+
+build/benches/%.spice: xschem/tb_%.sch $(CELLS:%=xschem/%.sym) $(WIDTHS) | xschem-home
+	@mkdir -p $(@D)
+	@echo "bench deck: $*"
+	@$(XSCHEM) -o $(@D) -N $*.spice $< > build/benches/$*.out 2>&1 || { cat build/benches/$*.out; exit 1; }
+	@test -s $@
+
+build/layout/hv_stack.mag: layout/build.tcl layout/hv_stack.tcl layout/devices.tcl layout/magtools.tcl $(WIDTHS)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@echo "layout: hv_stack"
+	@cd $(@D) && $(MAGIC) ../../layout/build.tcl > build.out 2>&1 || { cat build.out; exit 1; }
+	@grep -q "^layout: hv_stack box" $(@D)/build.out || { cat $(@D)/build.out; exit 1; }
+
+signoff: views
+	signoff run signoff/gate_channel.toml
+
+# Unit tests only, while working
+test: views
+	@tclsh tests/all.tcl
+
+# Every test and every sign-off run
+check: views
+	@tclsh tests/all.tcl $(CONFIGS)
+
+clean:
+	rm -rf build

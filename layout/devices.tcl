@@ -1,0 +1,132 @@
+# Thick-oxide device cells
+
+source [file join [file dirname [info script]] magtools.tcl]
+source [file join [file dirname [info script]] fingers.tcl]
+
+namespace eval devices {
+    # Gate length of every switch, um
+    variable length 0.5
+
+    # Devices drawn so far
+    variable drawn 0
+}
+
+# Draw one g5v0d10v5 device with its guard ring, and return its geometry.
+# kind is nfet or pfet; sides lists the guard ring sides (left, right) that get metal1.
+proc devices::draw {kind width sides} {
+    variable length
+    set count [finger_count $width]
+    set each [finger_width $width]
+    set params [dict create w $each l $length nf $count guard 1 topc 1 botc 0 \
+        viagl [expr {"left" in $sides ? 100 : 0}] \
+        viagr [expr {"right" in $sides ? 100 : 0}] \
+        viagt 0 viagb 0]
+
+    # Create the cell clear of the others
+    variable drawn
+    incr drawn
+    box values [expr {100 * $drawn}]um 0 [expr {100 * $drawn}]um 0
+    set instance [magic::gencell_create sky130_fd_pr__${kind}_g5v0d10v5 sky130 $params]
+    set cell [instance list celldef $instance]
+    writeall force $cell
+
+    # Read back what the generator drew
+    set rects [magtools::read_rects $cell.mag]
+    set prefix [expr {$kind eq "nfet" ? "mvn" : "mvp"}]
+    set tap [expr {$kind eq "nfet" ? "mvpsubdiff" : "mvnsubdiff"}]
+    set well [expr {$kind eq "nfet" ? "pwell" : "nwell"}]
+
+    # Source and drain columns, left to right
+    set columns {}
+    foreach rect [magtools::layer $rects ${prefix}diffc] {
+        lassign $rect x0 y0 x1 y1
+        lappend columns [list [expr {($x0 + $x1) / 2.0}] $y0 $y1]
+    }
+    set columns [lsort -real -index 0 $columns]
+    if {[llength $columns] != $count + 1} {
+        error "$cell: found [llength $columns] source and drain columns, expected [expr {$count + 1}]"
+    }
+
+    # Top gate pads on metal1
+    set pads {}
+    foreach contact [magtools::layer $rects polycont] {
+        lassign $contact cx0 cy0 cx1 cy1
+        if {$cy0 < 0} continue
+        set hits {}
+        foreach rect [magtools::layer $rects metal1] {
+            lassign $rect x0 y0 x1 y1
+            if {$x1 >= $cx0 && $x0 <= $cx1 && $y1 >= $cy0 && $y0 <= $cy1} {
+                lappend hits $rect
+            }
+        }
+        lappend pads [magtools::bbox $hits]
+    }
+    if {[llength $pads] != $count} {
+        error "$cell: found [llength $pads] gate pads, expected $count"
+    }
+
+    # Guard ring and the centres of its two upright sides
+    set ring [magtools::bbox [magtools::layer $rects $tap]]
+    set uprights {}
+    foreach rect [magtools::layer $rects ${tap}cont] {
+        lassign $rect x0 y0 x1 y1
+        if {$y1 - $y0 > $x1 - $x0} {
+            lappend uprights [expr {($x0 + $x1) / 2.0}]
+        }
+    }
+    set uprights [lsort -real $uprights]
+    if {[llength $uprights] < 2} {
+        error "$cell: guard ring has no upright sides"
+    }
+
+    # Guard ring sides on metal1
+    set left [lindex $columns 0 0]
+    set right [lindex $columns end 0]
+    set metal {}
+    foreach side $sides {
+        set hits {}
+        foreach rect [magtools::layer $rects metal1] {
+            lassign $rect x0 y0 x1 y1
+            if {($side eq "left" && $x1 < $left - 0.3) || ($side eq "right" && $x0 > $right + 0.3)} {
+                lappend hits $rect
+            }
+        }
+        dict set metal $side [magtools::bbox $hits]
+    }
+
+    return [dict create instance $instance cell $cell kind $kind fingers $count \
+        columns $columns pads [lsort -real -index 0 $pads] ring $ring metal $metal \
+        sides [list [lindex $uprights 0] [lindex $uprights end]] \
+        well [magtools::bbox [magtools::layer $rects $well]]]
+}
+
+# Move a drawn device so that its origin lands at x y, and shift its geometry to match
+proc devices::place {device x y} {
+    lassign [dict get $device well] x0 y0
+    select cell [dict get $device instance]
+    move to [expr {$x + $x0}]um [expr {$y + $y0}]um
+    select clear
+    dict set device origin [list $x $y]
+    return $device
+}
+
+# Return a rectangle of a placed device in top-cell coordinates
+proc devices::shift {device rect} {
+    lassign [dict get $device origin] dx dy
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Return the x centers of the even (first) or odd (second) columns in top-cell coordinates
+proc devices::column_x {device parity} {
+    lassign [dict get $device origin] dx
+    set result {}
+    set index 0
+    foreach column [dict get $device columns] {
+        if {($index % 2 == 0) == ($parity eq "first")} {
+            lappend result [expr {[lindex $column 0] + $dx}]
+        }
+        incr index
+    }
+    return $result
+}

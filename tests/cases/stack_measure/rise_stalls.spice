@@ -1,0 +1,4 @@
+* stack measure case: the second rise stalls at 4 V and a late step completes it
+* expect swing_v=6.2 slew_rise_vns=1.68187 slew_fall_vns=12.4
+Vcath cath 0 pwl(0.0000n 0 1.4000n 0 2.4000n 6.2 4.1000n 6.2 4.6000n 0 13.9000n 0 14.9000n 4 16.4000n 4 16.4500n 6.2 16.6000n 6.2 17.1000n 0 26.4000n 0 27.4000n 6.2 29.1000n 6.2 29.6000n 0 38.9000n 0 39.9000n 6.2 41.6000n 6.2 42.1000n 0 51.1000n 0)
+Rload cath 0 1k

@@ -1,0 +1,59 @@
+# vinstack sizer
+
+vinstack sizer sizes the gating channel of a wire-bonded SPAD array on SKY130. Each channel
+swings the SPAD cathode by 6.6 V, from ground to the 6.6 V rail, into 175 fF at 80 MHz, through a
+stack of four thick-oxide switches (hv_stack) whose cascodes hold every device inside its 5.5 V
+gate rating. The tool writes each cell's xschem schematic and Magic layout from one widths file
+and proves the result after extraction over three corners and mismatch.
+
+The first cell, hv_stack, is built and signed off in CI. The level shifters, one-shot, sense
+path, clamp, top cell, sizer and rail follow; signoff/pending lists every part that is not built
+yet.
+
+## Set-up
+
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A) and these tools on the path:
+
+| tool | used for |
+|---|---|
+| xschem | schematics and testbenches, netlisted to SPICE |
+| Magic | layout generators, extraction |
+| netgen | LVS (through signoff) |
+| ngspice | every simulation |
+| KLayout | DRC (through signoff) |
+| Tcl 8.6 and tcllib | generators, tests |
+| signoff | the project's sign-off |
+
+Build the netlists, testbench decks and layouts from source:
+
+    make views
+
+Run every test and the sign-off:
+
+    make check
+
+`make views` is the main job for now. Once the sizer exists, `make size` takes it over and
+writes the widths that `make views` reads.
+
+## Sign-off
+
+`signoff` is the sign-off tool this project needs. It runs DRC, LVS, extraction, every
+specification row at every corner on the extracted netlist, and the planted faults:
+
+    signoff run signoff/gate_channel.toml
+
+Its last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in signoff/pending, with its reason.
+
+## Files
+
+| folder | contents |
+|---|---|
+| data/ | widths.tcl, the device widths of every cell |
+| xschem/ | cell schematics and symbols, testbenches (tb_*.sch) |
+| layout/ | Magic Tcl generators |
+| benches/ | measure scripts included by the testbench decks |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| spec/ | locked device ratings |
+| tests/ | unit tests, cases, planted faults |
+| doc/ | cell datasheets, design review table, reports |
