@@ -1,0 +1,94 @@
+Design review table
+===================
+
+The plan was reviewed before design work started. Each finding below is kept with the test or
+run that covers it, or with the step of the order of work that will build that cover. Steps are
+numbered as in the plan's order of work: 1 hv_stack, 2 ngspice driver, device data and stress
+check, 3 level shifters and clamp, 4 one-shot and SPAD model, 5 sense and flag, 6 gate_channel
+top, 7 CACE datasheet, 8 sizer, 9 trust requests, 10 rail.
+
+==== ========================================= ======== ========================================= =========================================
+id   failing case                              severity fix                                       covered by
+==== ========================================= ======== ========================================= =========================================
+O1   The nominal request at ss_hot (v66 =      high     Rows are classified per corner as met,    Step 8: sizer test on the nominal
+     5.94 V) is infeasible for any width, so            missed or out of reach at any area;       request. The exit status is reopened by
+     ``make size`` exits 3.                             rows out of reach leave the search.       the second review (case 5 below).
+O2   A cascoded ls_6v6 leaves gp one pfet      high     ls_6v6 ends in a D66 inverter; the sizer  Step 3: ls_6v6 bench prints the gp low
+     threshold above v33, so P0 needs five              takes P0's drive at the real gp level.    level at each corner.
+     times the width.
+O3   CI runs three signoff runs and CACE,      high     See B3 and B4.                            .ci/run time on 2 cores, doc/timing.rst
+     about 140 minutes on 2 cores.                                                                (29.5 s at step 1).
+O4   The trust check reads figures that the    high     Trust requests are signoff                Step 9: signoff runs of
+     locked load never produces.                        configurations with locked limits.        gate_channel_halfload and _fastslew.
+O5   Nine channels draw 0.83 to 0.91 mA        high     The stretch row stays; two-step charge    Step 6: gate.i66_ua at ff_cold. Listed
+     from a 0.7 mA rail.                       (stretch) is the study that aims at it.            in signoff/pending (stretch:rail_current).
+L1   v33 collapsing with v66 held puts 6.6     high     Powerup bench with the real sequences;    Step 3: powerup.stress_margin_v over
+     to 7.26 V on P1's gate oxide.                      clamp keeps v66 - v33 below 5.5 V.        every sequence.
+L2   Photons at the window's start or end      high     Photons at start, middle and end; sense   Step 5: photon.missed and
+     are masked or delayed.                             orders the falls of cath and nm.          photon.av_delay_ns at three times.
+L3   The ss_hot swing row was called out of    high     Decided by the extracted simulation;      stack_swing_corners in signoff: 6.060 V
+     reach, but cath settles above v66 after            the model includes P0's turn-off          at ss_hot after extraction (commit
+     P0 turns off.                                      coupling, checked once by hand.           798cd3d). Hand check in doc/hv_stack.rst
+                                                                                                  (6.06 V predicted from 9.4 fF overlap).
+                                                                                                  Step 2 adds the model prediction per
+                                                                                                  corner; step 6 the gate bench row.
+L4   MOS capacitors on the rail see 7.26 V;    high     Capacitor choice drops options beyond     Step 10: pump.stress_margin_v and the
+     the stress table fails MIM capacitors.             their rating; the table judges MOS only.  sizer test on the capacitor choice.
+L5   See B4.                                   high     See B4.                                   .ci/run time on 2 cores.
+B1   ls_6v6 with a contending latch draws      high     ls_6v6 draws no static current from v66.  Step 3: ls_6v6 bench supply currents;
+     about 90 uA from v66.                     (stretch)                                          step 6: gate.i66_ua.
+B2   Thick-oxide logic at 1.62 V, ss_hot,      high     Window gate and latch in D33; one D18     Step 5: photon.av_delay_ns at ss_hot.
+     takes 1.5 ns for the flag path.                    stage drives flag; r_av fixed at 1 kohm.
+B3   A whole gate_channel sign-off run takes   high     Per-run CPU targets, 20 ps maximum step,  The stack bench uses a 20 ps maximum step
+     about 75 minutes on 2 cores.                       capacitance-only extraction.              and capacitance-only extraction; 0.4 s
+                                                                                                  CPU per run (doc/timing.rst). Gate,
+                                                                                                  window, photon and powerup: steps 3 to 6.
+B4   CI with CACE and trust runs reaches       high     CI budget of 50 minutes on 2 cores;       .ci/run under taskset -c 0,1: 29.5 s at
+     about 275 minutes on 2 cores.                      ``make accept`` runs outside CI.          step 1 (doc/timing.rst).
+B5   MOS flying capacitors lose 13.5 mW in     medium   Bottom-plate loss in the efficiency       Step 10: pump.efficiency_pct and
+     their bottom plates.                               model; smallest option that meets every   pump.area_um2.
+                                                        rail row.
+==== ========================================= ======== ========================================= =========================================
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases. None of the parts
+they concern exists yet, so each rule is held in signoff/pending (key ``review:...``) until its
+part is built, and is written down here. Where hv_stack could show a case on its own, the run is
+named.
+
+==== ===================================== ========================================== ======================================
+case what goes wrong                       rule for the part                          shown by, and where it will be covered
+==== ===================================== ========================================== ======================================
+1    The window row bounds only the        At the shortest iwin setting the window    hv_stack at ss_hot with a 0.8 ns
+     width above half swing, so a runt     bench also measures swing, dark flags and  window and 0.3 ns charge: cath peaks
+     window at the shortest iwin setting   photons, and window_min_ns fails unless    at 2.84 V, while both slew rows still
+     passes while cath never nears 6 V.    cath reaches the nominal swing and every   pass (``signoff sim signoff/
+                                           photon raises a flag.                      gate_channel.toml stack --corner
+                                                                                      ss_hot --at t_window=0.8e-9 --at
+                                                                                      t_charge=0.3e-9``, hv_stack of commit 798cd3d).
+                                                                                      Step 4: review:window_runt.
+2    v_bo has no value, and it decides     v_bo has a stated range whose lowest       Not simulated: needs the SPAD model
+     whether cath falls to the detector's  value is above 0 V. The photon bench runs  and the detector. Steps 4 and 5:
+     trip point at ss_hot.                 at the highest value, the detector is      review:v_bo_range.
+                                           designed for it, and the datasheet prints
+                                           the range.
+3    With vdd off and the rails up, the    With vdd absent, gn and gp are both high   hv_stack at tt with gn and gp at v33:
+     shifters' inputs are both 0 V, so N0  (N0 on, P0 off). The powerup bench fails   2.12 mA from v66 and cath at 4.02 V
+     and P0 can both be on and short the   on static v66 current or a raised cath in  (benches/hand/both_on.spice, hv_stack of commit
+     rail through the stack.               that state.                                798cd3d). Step 3: review:vdd_off_state.
+4    oneshot gives one pulse, so P0 stays  oneshot gets a second output for ls_6v6:   Not simulated: needs oneshot and the
+     on for the whole window and feeds     a charge pulse that lasts until cath is    SPAD model. Step 4:
+     an avalanche instead of letting cath  full at every corner and turns P0 off      review:charge_pulse.
+     float.                                before N0 turns on at the shortest window.
+5    A request no width can meet (swing    ``vinstack size`` exits 0 only when every  Step 8: review:sizer_exit.
+     8 V) exits 0, while a merely too      requested row is met at every corner. Out
+     large one exits 3.                    of reach rows get their own non-zero
+                                           status, which ``make size`` accepts only
+                                           for rows already in signoff/pending.
+==== ===================================== ========================================== ======================================
+
+Case 1 also shows that the stack bench's slews, which are measured between each cycle's own
+levels, pass for a runt edge. The swing rows catch it, and the window bench must not rely on
+the slews alone.

@@ -45,6 +45,11 @@ specification row at every corner on the extracted netlist, and the planted faul
 Its last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in signoff/pending, with its reason.
 
+Note that signoff runs a row with `samples = 30` only at the typical corner, with mismatch. Each
+such row of the project's own therefore has a companion row without samples (named `..._corners`)
+that runs at tt, ss_hot and ff_cold. The locked rows of the specification need the same
+companions once their benches exist.
+
 ## Files
 
 | folder | contents |
