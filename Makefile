@@ -14,9 +14,9 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 
 CONFIGS := signoff/gate_channel.toml
 
-.PHONY: views test check signoff clean xschem-home
+.PHONY: views devices test check signoff clean xschem-home
 
-views: $(NETLISTS) $(LAYOUTS) $(DECKS)
+views: $(NETLISTS) $(LAYOUTS) $(DECKS) build/devices/tt.tsv
 
 # xschem exits without a netlist when HOME has no .xschem folder
 xschem-home:
@@ -39,6 +39,15 @@ build/layout/hv_stack.mag: layout/build.tcl layout/hv_stack.tcl layout/devices.t
 	@echo "layout: hv_stack"
 	@cd $(@D) && $(MAGIC) ../../layout/build.tcl > build.out 2>&1 || { cat build.out; exit 1; }
 	@grep -q "^layout: hv_stack box" $(@D)/build.out || { cat $(@D)/build.out; exit 1; }
+
+# Device tables rebuilt for comparison with data/devices
+build/devices/tt.tsv: sizer/vinstack sizer/devices.tcl sizer/corners.tcl sizer/runner.tcl
+	@echo "devices: rebuilding the tables"
+	@tclsh sizer/vinstack devices -workers 2 -out build/devices
+
+# Device tables, committed
+devices:
+	tclsh sizer/vinstack devices -workers 2
 
 signoff: views
 	signoff run signoff/gate_channel.toml

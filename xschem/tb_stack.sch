@@ -33,4 +33,5 @@ C {lab_pin.sym} 280 30 0 0 {name=l18 lab=0}
 C {code_shown.sym} -320 -300 0 0 {name=stimulus only_toplevel=true value="* Cycle timing: gn falls at t_start, P0 charges for t_charge, gn rises at t_start + t_window
 .param t_start=1n t_edge=0.2n t_charge=1.5n t_window=3n
 .tran 20p \{t_start + 4/f_clk + 0.1n\} 0 20p
-.include ../../benches/stack_measure.spice"}
+.include ../../benches/stack_measure.spice
+.include ../../benches/stress_save.spice"}

@@ -1,0 +1,4 @@
+* two nfets listed the other way round
+X2 d2 g2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X1 d1 g1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.end

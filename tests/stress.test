@@ -1,0 +1,116 @@
+# Stress check
+
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $::root checks stress.tcl]
+
+set cases [file join $::root tests cases stress]
+set limits_path [file join $::root spec stress_limits.tsv]
+
+# Return margin, device and pair of the worst device in a case
+proc worst {deck raw {limits_path ""}} {
+    global cases
+    if {$limits_path eq ""} {
+        set limits_path $::limits_path
+    }
+    set limits [stress::read_limits $limits_path]
+    set devices [stress::devices [file join $cases $deck] $limits]
+    set result [lindex [stress::margins $devices $limits [stress::read_raw [file join $cases $raw]]] 0]
+    lassign $result margin name model pair peak limit at
+    return [list [format %.6f $margin] $name $pair]
+}
+
+# Each rating, just past and just inside, for both devices
+foreach {kind deck} {nfet nfet.spice pfet pfet.spice} {
+    foreach {rating pair past inside} {
+        gate VGS -0.010000 0.010000
+        drain VDS -0.010000 0.010000
+        bulk VSB -0.010000 0.010000
+    } {
+        test stress-$kind-$rating-past "$kind just past its $rating rating" -body {
+            worst $deck ${kind}_${rating}_past.raw
+        } -result [list $past x1 $pair]
+        test stress-$kind-$rating-inside "$kind just inside its $rating rating" -body {
+            worst $deck ${kind}_${rating}_inside.raw
+        } -result [list $inside x1 $pair]
+    }
+}
+
+# Known waveform
+test stress-known-waveform "gate ramp to 4.5 V gives 1.0 V margin at 2.5 ns" -body {
+    set limits [stress::read_limits $limits_path]
+    set devices [stress::devices [file join $cases nfet.spice] $limits]
+    lassign [lindex [stress::margins $devices $limits [stress::read_raw [file join $cases nfet_ramp.raw]]] 0] \
+        margin name model pair peak limit at
+    format "%.6f %s %.3g" $margin $pair $at
+} -result {1.000000 VGS 2.5e-09}
+
+# Source and drain trade roles: the source is the pfet's higher terminal at each instant
+test stress-pfet-roles "a pfet's source follows the higher terminal" -body {
+    worst pfet.spice pfet_roles.raw
+} -result {2.500000 x1 VGB}
+
+test stress-pfet-swapped "naming source and drain the other way gives the same margin" -body {
+    expr {[lindex [worst pfet.spice pfet_roles.raw] 0] == [lindex [worst pfet_swapped.spice pfet_roles.raw] 0]}
+} -result 1
+
+# The worse of two devices, in both orders
+test stress-two-second-worse "the second device is worse" -body {
+    worst two_x2_worse.spice two_x2_worse.raw
+} -result {0.500000 x2 VGS}
+
+test stress-two-first-worse "the first device is worse" -body {
+    worst two_x2_worse.spice two_x1_worse.raw
+} -result {0.500000 x1 VGS}
+
+test stress-two-reversed "the same devices listed the other way round" -body {
+    worst two_x2_worse_reversed.spice two_x2_worse.raw
+} -result {0.500000 x2 VGS}
+
+# Hierarchy, continuation lines, control blocks and kit includes
+test stress-hierarchy "devices inside instances get flat names and nets" -body {
+    set limits [stress::read_limits $limits_path]
+    set devices [stress::devices [file join $cases hier.spice] $limits]
+    list [lsort [lmap device $devices {lindex $device 0}]] [worst hier.spice hier.raw]
+} -result {{xl.xa xl.xb xu.xa xu.xb} {2.000000 xl.xa VGB}}
+
+# Inputs that must fail
+test stress-nokit "a model missing from the table fails" -body {
+    stress::devices [file join $cases nokit.spice] [stress::read_limits $limits_path]
+} -returnCodes error -match glob -result {*nokit_nfet*neither*}
+
+test stress-no-table "a missing limits table fails" -body {
+    stress::read_limits [file join $cases no_such_table.tsv]
+} -returnCodes error -match glob -result {no stress limits file*}
+
+test stress-no-netlist "a missing netlist fails" -body {
+    stress::devices [file join $cases no_such_deck.spice] [stress::read_limits $limits_path]
+} -returnCodes error -match glob -result {no netlist*}
+
+test stress-no-voltages "a missing voltage file fails" -body {
+    stress::read_raw [file join $cases no_such.raw]
+} -returnCodes error -match glob -result {no voltage file*}
+
+test stress-truncated "a truncated voltage file fails" -body {
+    stress::read_raw [file join $cases truncated.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test stress-garbled "a garbled voltage file fails" -body {
+    stress::read_raw [file join $cases garbled.raw]
+} -returnCodes error -match glob -result {*not a number*}
+
+test stress-missing-node "a node missing from the voltage file fails" -body {
+    worst hier.spice hier_no_mid.raw
+} -returnCodes error -match glob -result {*has no node xu.mid*}
+
+test stress-command-fails "the command exits 1 on a bad input and prints no margin" -body {
+    set status [catch {exec tclsh [file join $::root checks stress.tcl] \
+        [file join $cases nokit.spice] [file join $cases nfet_gate_past.raw] $limits_path} output]
+    list $status [string match *stress_margin_v* $output]
+} -result {1 0}
+
+test stress-command-prints "the command prints the margin and the worst device" -body {
+    exec tclsh [file join $::root checks stress.tcl] [file join $cases nfet.spice] \
+        [file join $cases nfet_gate_past.raw] $limits_path
+} -match glob -result "*stress_margin_v = -0.01*stress worst: x1 (sky130_fd_pr__nfet_g5v0d10v5, d g s b on d g s b) |VGS| reaches 5.51 V*"
+
+cleanupTests
