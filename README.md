@@ -35,6 +35,22 @@ Run every test and the sign-off:
 `make views` is the main job for now. Once the sizer exists, `make size` takes it over and
 writes the widths that `make views` reads.
 
+## The sizer
+
+The sizer is a Tcl 8.6 package (sizer/, with tcllib) called as `vinstack`:
+
+    tclsh sizer/vinstack devices [-workers N]
+
+sweeps both thick-oxide devices at every corner and writes the device tables in data/devices
+(doc/devices.rst). Every ngspice run has its own folder under build/vinstack and one thread,
+and at most N run at once. A run that ngspice reports as failed, or that prints a figure that is
+missing or not a number, stops the sizer with an error that names the deck.
+
+    tclsh sizer/vinstack kick-error -corner C -log LOG
+
+compares the stack model's prediction of cath's high level with a stack bench log. The stack
+bench runs it as its post script.
+
 ## Sign-off
 
 `signoff` is the sign-off tool this project needs. It runs DRC, LVS, extraction, every
@@ -54,7 +70,9 @@ companions once their benches exist.
 
 | folder | contents |
 |---|---|
-| data/ | widths.tcl, the device widths of every cell |
+| data/ | widths.tcl, the device widths of every cell; devices/, the device tables |
+| sizer/ | the vinstack package and command |
+| checks/ | the stress check (doc/stress.rst) |
 | xschem/ | cell schematics and symbols, testbenches (tb_*.sch) |
 | layout/ | Magic Tcl generators |
 | benches/ | measure scripts included by the testbench decks |
