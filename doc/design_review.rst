@@ -17,34 +17,36 @@ O2   A cascoded ls_6v6 leaves gp one pfet      high     ls_6v6 ends in a D66 inv
      threshold above v33, so P0 needs five              takes P0's drive at the real gp level.    level at each corner.
      times the width.
 O3   CI runs three signoff runs and CACE,      high     See B3 and B4.                            .ci/run time on 2 cores, doc/timing.rst
-     about 140 minutes on 2 cores.                                                                (29.5 s at step 1).
+     about 140 minutes on 2 cores.                                                                (99 s at step 2).
 O4   The trust check reads figures that the    high     Trust requests are signoff                Step 9: signoff runs of
      locked load never produces.                        configurations with locked limits.        gate_channel_halfload and _fastslew.
-O5   Nine channels draw 0.83 to 0.91 mA        high     The stretch row stays; two-step charge    Step 6: gate.i66_ua at ff_cold. Listed
-     from a 0.7 mA rail.                       (stretch) is the study that aims at it.            in signoff/pending (stretch:rail_current).
+O5   Nine channels draw 0.83 to 0.91 mA        high,    The stretch row stays; two-step charge    Step 6: gate.i66_ua at ff_cold. Listed
+     from a 0.7 mA rail.                       stretch  is the study that aims at it.             in signoff/pending (stretch:rail_current).
 L1   v33 collapsing with v66 held puts 6.6     high     Powerup bench with the real sequences;    Step 3: powerup.stress_margin_v over
      to 7.26 V on P1's gate oxide.                      clamp keeps v66 - v33 below 5.5 V.        every sequence.
 L2   Photons at the window's start or end      high     Photons at start, middle and end; sense   Step 5: photon.missed and
      are masked or delayed.                             orders the falls of cath and nm.          photon.av_delay_ns at three times.
 L3   The ss_hot swing row was called out of    high     Decided by the extracted simulation;      stack_swing_corners in signoff: 6.060 V
      reach, but cath settles above v66 after            the model includes P0's turn-off          at ss_hot after extraction (commit
-     P0 turns off.                                      coupling, checked once by hand.           798cd3d). Hand check in doc/hv_stack.rst
-                                                                                                  (6.06 V predicted from 9.4 fF overlap).
-                                                                                                  Step 2 adds the model prediction per
-                                                                                                  corner; step 6 the gate bench row.
+     P0 turns off.                                      coupling, checked once by hand.           943803e). Hand check in doc/hv_stack.rst.
+                                                                                                  The sizer's model predicts the high
+                                                                                                  level per corner; stack_kick_model
+                                                                                                  holds its error within 25 % (-1.9 to
+                                                                                                  +11.5 %). Step 6: the gate bench row.
 L4   MOS capacitors on the rail see 7.26 V;    high     Capacitor choice drops options beyond     Step 10: pump.stress_margin_v and the
      the stress table fails MIM capacitors.             their rating; the table judges MOS only.  sizer test on the capacitor choice.
 L5   See B4.                                   high     See B4.                                   .ci/run time on 2 cores.
-B1   ls_6v6 with a contending latch draws      high     ls_6v6 draws no static current from v66.  Step 3: ls_6v6 bench supply currents;
-     about 90 uA from v66.                     (stretch)                                          step 6: gate.i66_ua.
+B1   ls_6v6 with a contending latch draws      high,    ls_6v6 draws no static current from v66.  Step 3: ls_6v6 bench supply currents;
+     about 90 uA from v66.                     stretch                                            step 6: gate.i66_ua.
 B2   Thick-oxide logic at 1.62 V, ss_hot,      high     Window gate and latch in D33; one D18     Step 5: photon.av_delay_ns at ss_hot.
      takes 1.5 ns for the flag path.                    stage drives flag; r_av fixed at 1 kohm.
 B3   A whole gate_channel sign-off run takes   high     Per-run CPU targets, 20 ps maximum step,  The stack bench uses a 20 ps maximum step
      about 75 minutes on 2 cores.                       capacitance-only extraction.              and capacitance-only extraction; 0.4 s
-                                                                                                  CPU per run (doc/timing.rst). Gate,
-                                                                                                  window, photon and powerup: steps 3 to 6.
-B4   CI with CACE and trust runs reaches       high     CI budget of 50 minutes on 2 cores;       .ci/run under taskset -c 0,1: 29.5 s at
-     about 275 minutes on 2 cores.                      ``make accept`` runs outside CI.          step 1 (doc/timing.rst).
+                                                                                                  CPU per run and 0.6 s for its post
+                                                                                                  script (doc/timing.rst). Gate, window,
+                                                                                                  photon and powerup: steps 3 to 6.
+B4   CI with CACE and trust runs reaches       high     CI budget of 50 minutes on 2 cores;       .ci/run under taskset -c 0,1: 99 s at
+     about 275 minutes on 2 cores.                      ``make accept`` runs outside CI.          step 2 (doc/timing.rst).
 B5   MOS flying capacitors lose 13.5 mW in     medium   Bottom-plate loss in the efficiency       Step 10: pump.efficiency_pct and
      their bottom plates.                               model; smallest option that meets every   pump.area_um2.
                                                         rail row.

@@ -67,13 +67,13 @@ about 0.8 V the overdrive drops from 2.5 V to 2.17 V, so Ron x W rises by 1.15 t
 
 The switch does not discharge like a resistor. Above Vds = Vov it is saturated and carries
 Vov / (2 Ron), the square-law current that goes with the small-signal Ron. Integrating
-C dV / I from 80 % to 20 % of 5.94 V with Vov = 2.17 V gives
+C dV / I from 80 % to 20 % of 5.94 V with Vov = 2.17 V gives::
 
     t(20-80) = C Ron [ 2 (4.75 - 2.17) / 2.17 + ln 2 - ln(1.19 / (2.17 - 0.59)) ]
              = 3.36 C Ron
 
 against ln 4 = 1.39 C Ron for a resistor. Two equal devices in series are treated as one with
-twice the Ron, which ignores the cascode's loss of overdrive to the drop across N0 or P0.
+twice the Ron, which ignores the cascode's loss of overdrive to the drop across N0 or P0::
 
     R(stack) <= 0.713 ns / (3.36 x 200 fF) = 1.06 kohm
     W(nfet)  >= 2 x 3.45 kohm um / 1.06 kohm = 6.5 um
@@ -142,25 +142,36 @@ swing_v        cath just before the quench minus cath just before the next cycle
                least of the four cycles
 slew_rise_vns  20 to 80 % of that cycle's levels, rising, least of the four cycles
 slew_fall_vns  80 to 20 %, falling, least of the four cycles
+cath_high_v    cath just before the last quench, for the stack model
+gate_edge_ns   edge time of the bench's gate drive, for the stack model
 ============== =====================================================================
 
 An edge that never reaches a threshold gives a slew of 0. A level that can't be read prints an
 error and no figures.
 
+The bench writes every node voltage to stress.raw, and its post script prints two more figures:
+stress_margin_v from the stress check (doc/stress.rst) and kick_error_pct, the error of the
+sizer's predicted rise of cath above v66 (doc/devices.rst).
+
 Results
 -------
 
-Run: ``signoff run signoff/gate_channel.toml`` on a clean clone of commit 798cd3d, under
+Run: ``signoff run signoff/gate_channel.toml`` on a clean clone of commit 943803e, under
 ``taskset -c 0,1``, on the extracted layout with capacitance only. Rows with 30 samples run with
 mismatch at tt; the corner rows run each corner once.
 
-============== ======== ======== ======== ======================= =======
-figure         tt       ss_hot   ff_cold  tt, 30 samples (least)   limit
-============== ======== ======== ======== ======================= =======
-swing_v        6.735    6.060    7.398    6.7345                   >= 6.0
-slew_rise_vns  10.52    6.63     16.24    10.49                    >= 5.0
-slew_fall_vns  9.99     6.17     14.20    9.95                     >= 5.0
-============== ======== ======== ======== ======================= =======
+================= ======== ======== ======== ======================= ============
+figure            tt       ss_hot   ff_cold  tt, 30 samples (least)   limit
+================= ======== ======== ======== ======================= ============
+swing_v           6.735    6.060    7.398    6.7345                   >= 6.0
+slew_rise_vns     10.52    6.63     16.24    10.49                    >= 5.0
+slew_fall_vns     9.99     6.17     14.20    9.95                     >= 5.0
+stress_margin_v   2.05     2.38     1.72     2.045                    >= 0
+kick_error_pct    -1.9     +11.5    -3.1                              within 25
+================= ======== ======== ======== ======================= ============
+
+The least stress margin is P1's gate oxide at ff_cold: with cath lifted to 7.40 V by the kick,
+\|Vgs\| of P1 reaches 3.78 V against 5.5 V.
 
 DRC (KLayout deck and Magic full rules) and LVS are clean in the same run.
 

@@ -1,0 +1,67 @@
+Stress check
+============
+
+Every transient bench is held to the rated voltages of its devices. checks/stress.tcl reads the
+deck exactly as it ran, finds every MOS device in it, and compares each device's terminal
+voltages over the whole transient with spec/stress_limits.tsv:
+
+============================ ==========
+terminal pairs               rating
+============================ ==========
+\|Vgs\|, \|Vgd\|, \|Vgb\|    gate_v
+\|Vds\|, \|Vdb\|             drain_v
+\|Vsb\|                      bulk_v
+============================ ==========
+
+It prints the least margin as ``stress_margin_v`` and a line that names the worst device, its
+terminal nets, the pair, the peak and its time::
+
+    stress_margin_v = 1.71619
+    stress worst: xdut.x0 (sky130_fd_pr__pfet_g5v0d10v5, d g s b on xdut.pm v33 cath v66) |VGS| reaches 3.784 V against 5.5 V at 3.1 ns
+
+Usage
+-----
+
+::
+
+    tclsh checks/stress.tcl DECK VOLTAGES [LIMITS]
+
+DECK is the deck as run, with its includes. Files of the process kit are skipped, so the
+model libraries are not read as circuit. Subcircuits are flattened to ngspice's names
+(``xdut.x0``, net ``xdut.pm``), so the same check serves schematic and extracted netlists.
+
+VOLTAGES is an ASCII ngspice raw file of the transient's node voltages. A bench writes it by
+including benches/stress_save.spice after its measures. For the stack bench it holds about 2,600
+points of 56 nodes (3.4 MB) and is read in under a second. Benches whose node count and length
+make that too large will get generated in-deck measures instead, when they are built.
+
+LIMITS defaults to spec/stress_limits.tsv.
+
+Rules
+-----
+
+- The g5v0d10v5 devices are symmetric, and Magic names source and drain at random. At every
+  instant the source is taken as the terminal on the body's side of the channel: the lower of
+  the two for an nfet, the higher for a pfet. A pfet whose drain is pulled to ground while its
+  body sits on v66 is therefore judged on \|Vdb\| against drain_v, not on \|Vsb\|.
+- A device whose model is not in the limits table fails the check, and so does any instance of
+  a subcircuit that is neither defined in the deck nor a passive kit device.
+- A missing deck, limits file or voltage file, a truncated or garbled voltage file, or a device
+  terminal whose node is not in the voltage file stops the check with an error and exit
+  status 1. No margin is printed then.
+
+Tests
+-----
+
+tests/stress.test runs the cases of tests/cases/stress: every rating just past and just inside
+its limit for both devices, a known waveform with its exact margin and time, two devices with
+unequal margins in both orders and both listing orders, source and drain trading roles,
+hierarchy with continuation lines and a kit include, and each bad input.
+
+Results on hv_stack
+-------------------
+
+The stack bench runs the check as its post script, and the project rows stack_stress (30
+samples at tt) and stack_stress_corners hold the margin at 0 V or more. In the sign-off run of
+commit 943803e the least margin is 1.72 V at ff_cold (P1's \|Vgs\| of 3.78 V, with cath above
+v66 after the kick), 2.05 V at tt and 2.38 V at ss_hot.

@@ -6,9 +6,10 @@ stack of four thick-oxide switches (hv_stack) whose cascodes hold every device i
 gate rating. The tool writes each cell's xschem schematic and Magic layout from one widths file
 and proves the result after extraction over three corners and mismatch.
 
-The first cell, hv_stack, is built and signed off in CI. The level shifters, one-shot, sense
-path, clamp, top cell, sizer and rail follow; signoff/pending lists every part that is not built
-yet.
+The first cell, hv_stack, is built and signed off in CI, together with the sizer's device
+tables, its ngspice runner and the stress check. The level shifters, one-shot, sense path,
+clamp, top cell, the sizer's search and the rail follow; signoff/pending lists every part that
+is not built yet.
 
 ## Set-up
 
