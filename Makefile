@@ -5,18 +5,19 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 WIDTHS := data/widths.tcl layout/fingers.tcl
 
-CELLS := hv_stack
+CELLS := hv_stack ls_3v3 ls_6v6 clamp
 BENCHES := stack
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 DECKS := $(BENCHES:%=build/benches/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
 
 CONFIGS := signoff/gate_channel.toml
 
 .PHONY: views devices test check signoff clean xschem-home
 
-views: $(NETLISTS) $(LAYOUTS) $(DECKS) build/devices/tt.tsv
+views: $(NETLISTS) $(LAYOUTS) $(GDS) $(DECKS) build/devices/tt.tsv
 
 # xschem exits without a netlist when HOME has no .xschem folder
 xschem-home:
@@ -34,11 +35,15 @@ build/benches/%.spice: xschem/tb_%.sch $(CELLS:%=xschem/%.sym) $(WIDTHS) | xsche
 	@$(XSCHEM) -o $(@D) -N $*.spice $< > build/benches/$*.out 2>&1 || { cat build/benches/$*.out; exit 1; }
 	@test -s $@
 
-build/layout/hv_stack.mag: layout/build.tcl layout/hv_stack.tcl layout/devices.tcl layout/magtools.tcl $(WIDTHS)
+# Every layout comes from one Magic run, in a fresh folder
+build/layout/.done: $(wildcard layout/*.tcl) $(WIDTHS)
 	@rm -rf $(@D) && mkdir -p $(@D)
-	@echo "layout: hv_stack"
+	@echo "layout: $(CELLS)"
 	@cd $(@D) && $(MAGIC) ../../layout/build.tcl > build.out 2>&1 || { cat build.out; exit 1; }
-	@grep -q "^layout: hv_stack box" $(@D)/build.out || { cat $(@D)/build.out; exit 1; }
+	@for cell in $(CELLS); do grep -q "^layout: $$cell box" $(@D)/build.out || { cat $(@D)/build.out; exit 1; }; done
+	@touch $@
+
+$(LAYOUTS): build/layout/.done
 
 # Device tables rebuilt for comparison with data/devices
 build/devices/tt.tsv: sizer/vinstack sizer/devices.tcl sizer/corners.tcl sizer/runner.tcl
@@ -48,6 +53,12 @@ build/devices/tt.tsv: sizer/vinstack sizer/devices.tcl sizer/corners.tcl sizer/r
 # Device tables, committed
 devices:
 	tclsh sizer/vinstack devices -workers 2
+
+# GDS of a cell, for the layout checks
+build/gds/%.gds: build/layout/.done layout/gds.tcl
+	@mkdir -p $(@D)
+	@cd build/layout && CELL=$* OUT=$(abspath $@) $(MAGIC) ../../layout/gds.tcl > ../gds/$*.out 2>&1 || { cat ../gds/$*.out; exit 1; }
+	@test -s $@
 
 signoff: views
 	signoff run signoff/gate_channel.toml

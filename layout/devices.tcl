@@ -13,22 +13,39 @@ namespace eval devices {
 
 # Draw one g5v0d10v5 device with its guard ring, and return its geometry.
 # kind is nfet or pfet; sides lists the guard ring sides (left, right) that get metal1.
-proc devices::draw {kind width sides} {
+proc devices::draw {kind width sides {gate_length ""}} {
     variable length
+    set gate [expr {$gate_length eq "" ? $length : $gate_length}]
     set count [finger_count $width]
     set each [finger_width $width]
-    set params [dict create w $each l $length nf $count guard 1 topc 1 botc 0 \
+    set params [dict create w $each l $gate nf $count guard 1 topc 1 botc 0 \
         viagl [expr {"left" in $sides ? 100 : 0}] \
         viagr [expr {"right" in $sides ? 100 : 0}] \
         viagt 0 viagb 0]
 
-    # Create the cell clear of the others
+    # Draw the cell under a name of its own, once for each set of parameters, and place it
+    # clear of the others. Magic's own gencell names can repeat for different parameters.
     variable drawn
     incr drawn
     box values [expr {100 * $drawn}]um 0 [expr {100 * $drawn}]um 0
-    set instance [magic::gencell_create sky130_fd_pr__${kind}_g5v0d10v5 sky130 $params]
-    set cell [instance list celldef $instance]
-    writeall force $cell
+    set cell [string map {. p} "dev_${kind}_w${each}_l${gate}_nf${count}_[join [lsort $sides] _]"]
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        set type sky130_fd_pr__${kind}_g5v0d10v5
+        set params [dict merge [sky130::${type}_defaults] $params]
+        set params [sky130::${type}_check $params]
+        set saved [box values]
+        set previous_units [units]
+        units internal
+        cellname create $cell
+        pushstack $cell
+        box values 0 0 0 0
+        sky130::${type}_draw $params
+        popstack
+        units {*}$previous_units
+        box values {*}$saved
+        writeall force $cell
+    }
+    set instance [getcell $cell]
 
     # Read back what the generator drew
     set rects [magtools::read_rects $cell.mag]
@@ -36,11 +53,21 @@ proc devices::draw {kind width sides} {
     set tap [expr {$kind eq "nfet" ? "mvpsubdiff" : "mvnsubdiff"}]
     set well [expr {$kind eq "nfet" ? "pwell" : "nwell"}]
 
-    # Source and drain columns, left to right
-    set columns {}
+    # Source and drain columns, left to right; a cell drawn twice holds its contacts in pieces
+    set spans [dict create]
     foreach rect [magtools::layer $rects ${prefix}diffc] {
         lassign $rect x0 y0 x1 y1
-        lappend columns [list [expr {($x0 + $x1) / 2.0}] $y0 $y1]
+        set x [format %.3f [expr {($x0 + $x1) / 2.0}]]
+        if {[dict exists $spans $x]} {
+            lassign [dict get $spans $x] a b
+            set y0 [expr {min($a, $y0)}]
+            set y1 [expr {max($b, $y1)}]
+        }
+        dict set spans $x [list $y0 $y1]
+    }
+    set columns {}
+    dict for {x span} $spans {
+        lappend columns [list $x {*}$span]
     }
     set columns [lsort -real -index 0 $columns]
     if {[llength $columns] != $count + 1} {

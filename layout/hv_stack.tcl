@@ -1,15 +1,8 @@
 # hv_stack layout
 
-source [file join [file dirname [info script]] devices.tcl]
+source [file join [file dirname [info script]] domain.tcl]
 
 namespace eval hv_stack {
-    # Deep n-well and rings, um
-    variable nwell_out 0.4
-    variable island_inset 1.3
-    variable tap_inset 0.33
-    variable ring_width 0.6
-    variable ring_gap 0.5
-
     # Device spacing, um
     variable island_gap 1.0
     variable domain_gap 0.6
@@ -20,17 +13,6 @@ namespace eval hv_stack {
     variable riser_width 0.5
     variable pad_size 1.0
     variable pad_clear 1.0
-}
-
-# Paint a tap ring band: diffusion, contacts, local interconnect and metal1
-proc hv_stack::tap_ring {diffusion contact x0 y0 x1 y1} {
-    variable ring_width
-    set mid [expr {$ring_width / 2.0}]
-    magtools::paint_ring $diffusion $x0 $y0 $x1 $y1 $ring_width
-    foreach {layer half} [list locali 0.17 $contact 0.085 viali 0.085 metal1 0.17] {
-        magtools::paint_ring $layer [expr {$x0 - $mid + $half}] [expr {$y0 - $mid + $half}] \
-            [expr {$x1 + $mid - $half}] [expr {$y1 + $mid - $half}] [expr {2 * $half}]
-    }
 }
 
 # Paint a via1 column over x, with metal1 and metal2 beyond its ends
@@ -52,11 +34,6 @@ proc hv_stack::strap {x0 x1 y0 y1 vias} {
 
 # Draw the stack into the current cell from its four widths in um
 proc hv_stack::draw {n0 n1 p1 p0} {
-    variable nwell_out
-    variable island_inset
-    variable tap_inset
-    variable ring_width
-    variable ring_gap
     variable island_gap
     variable domain_gap
     variable strap_inner
@@ -89,41 +66,12 @@ proc hv_stack::draw {n0 n1 p1 p0} {
         set shared [expr {$x + [lindex [dict get $device sides] 1]}]
     }
 
-    # Deep n-well around every device
-    set wells {}
-    foreach name {n0 n1 p1 p0} {
-        set device [dict get $devices $name]
-        lappend wells [devices::shift $device [dict get $device well]]
-    }
-    lassign [magtools::bbox $wells] ux0 uy0 ux1 uy1
-    set dx0 [expr {$ux0 - $island_inset}]
-    set dy0 [expr {$uy0 - $island_inset}]
-    set dx1 [expr {$ux1 + $island_inset}]
-    set dy1 [expr {$uy1 + $island_inset}]
-    magtools::paint_rect dnwell $dx0 $dy0 $dx1 $dy1
-
-    # N-well over the deep n-well, open over the p-well islands
-    magtools::paint_rect nwell [expr {$dx0 - $nwell_out}] [expr {$dy0 - $nwell_out}] \
-        [expr {$dx1 + $nwell_out}] [expr {$dy1 + $nwell_out}]
-    foreach name {n0 n1} {
-        set device [dict get $devices $name]
-        magtools::erase_rect nwell {*}[devices::shift $device [dict get $device well]]
-    }
-
-    # N+ ring on v66 inside the n-well edge
+    # 6.6 V domain around the devices
+    lassign [domain::enclose [dict values $devices]] inner outer
+    lassign $inner nx0 ny0 nx1 ny1
+    lassign $outer px0 py0 px1 py1
+    set ring_width $domain::ring_width
     set half [expr {$ring_width / 2.0}]
-    set nx0 [expr {$dx0 - $nwell_out + $tap_inset + $ring_width}]
-    set ny0 [expr {$dy0 - $nwell_out + $tap_inset + $ring_width}]
-    set nx1 [expr {$dx1 + $nwell_out - $tap_inset - $ring_width}]
-    set ny1 [expr {$dy1 + $nwell_out - $tap_inset - $ring_width}]
-    tap_ring mvnsd mvnsc $nx0 $ny0 $nx1 $ny1
-
-    # P+ ring on vss outside the n-well
-    set px0 [expr {$dx0 - $nwell_out - $ring_gap}]
-    set py0 [expr {$dy0 - $nwell_out - $ring_gap}]
-    set px1 [expr {$dx1 + $nwell_out + $ring_gap}]
-    set py1 [expr {$dy1 + $nwell_out + $ring_gap}]
-    tap_ring mvpsd mvpsc $px0 $py0 $px1 $py1
 
     # Strap rows below (A) and above (B) the device centres
     set half_height 1e9

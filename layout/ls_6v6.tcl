@@ -1,0 +1,53 @@
+# ls_6v6 layout
+
+source [file join [file dirname [info script]] rowcell.tcl]
+
+namespace eval ls_6v6 {
+    # Devices by well: name kind length and nets d g s b; widths come from the widths file
+    variable groups {
+        substrate {
+            in  nfet 0.5 {inb in vss vss}
+            n1  nfet 0.5 {y1 in vss vss}
+            c1  nfet 0.5 {x1 v33 y1 vss}
+            s1  nfet 16  {g1 in vss vss}
+            s2  nfet 16  {g2 inb vss vss}
+            c2  nfet 0.5 {x2 v33 y2 vss}
+            n2  nfet 0.5 {y2 inb vss vss}
+        }
+        nwell {
+            ip  pfet 0.5 {inb in v33 v33}
+            u1  pfet 0.5 {g1 in v33 v33}
+            k1  pfet 0.5 {g1 g1 v33 v33}
+            k2  pfet 0.5 {g2 g2 v33 v33}
+            u2  pfet 0.5 {g2 inb v33 v33}
+        }
+        own {
+            d1  pfet 0.5 {x1 g1 q1 q1}
+            d2  pfet 0.5 {x2 g2 q2 q2}
+        }
+        domain {
+            xp1 pfet 0.5 {q1 q2 v66 v66}
+            xp2 pfet 0.5 {q2 q1 v66 v66}
+            ap  pfet 0.5 {r q2 v66 v66}
+            op  pfet 0.5 {out r v66 v66}
+            an  nfet 0.5 {r q2 v33 v33}
+            on  nfet 0.5 {out r v33 v33}
+        }
+    }
+}
+
+# Draw ls_6v6 into the current cell from the widths dict
+proc ls_6v6::draw {widths} {
+    variable groups
+    set layout {}
+    dict for {kind devices} $groups {
+        set specs {}
+        foreach {name type length nets} $devices {
+            lassign $nets d g s b
+            lappend specs [dict create name $name kind $type w [device_width $widths ls_6v6 $name] \
+                l $length d $d g $g s $s b $b]
+        }
+        lappend layout [list $kind $specs]
+    }
+    rowcell::draw $layout {in out v33 v66 vss} {q1 q2}
+}

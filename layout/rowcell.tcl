@@ -1,0 +1,268 @@
+# Row cell generator
+
+source [file join [file dirname [info script]] domain.tcl]
+
+namespace eval rowcell {
+    # Gaps between guard rings, um
+    variable gap_same 0.4
+    variable gap_island 1.0
+    variable gap_wells 2.2
+    variable gap_domain 3.4
+
+    # Riser and track metal, um
+    variable riser 0.3
+    variable pad 0.36
+    variable track 0.3
+    variable pitch 0.7
+    variable clear 1.0
+}
+
+# Paint a stacked via from metal1 to metal3 at x y, with pads that meet every enclosure rule
+proc rowcell::stack {x y} {
+    set h1 0.13
+    magtools::paint_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    magtools::paint_rect metal2 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}]
+    magtools::paint_rect via1 [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]
+    via2 $x $y
+}
+
+# Paint a via from metal2 to metal3 at x y
+proc rowcell::via2 {x y} {
+    variable pad
+    set half [expr {$pad / 2.0}]
+    magtools::paint_rect metal2 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}]
+    magtools::paint_rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    magtools::paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Paint a metal2 strap joining columns, with a via1 column on each
+proc rowcell::strap {xs y0 y1 {extend {}}} {
+    set x0 [tcl::mathfunc::min {*}$xs {*}$extend]
+    set x1 [tcl::mathfunc::max {*}$xs {*}$extend]
+    magtools::paint_rect metal2 [expr {$x0 - 0.2}] $y0 [expr {$x1 + 0.2}] $y1
+    foreach x $xs {
+        set a [expr {$x - 0.13}]
+        set b [expr {$x + 0.13}]
+        magtools::paint_rect metal1 $a $y0 $b $y1
+        magtools::paint_rect via1 $a [expr {$y0 + 0.06}] $b [expr {$y1 - 0.06}]
+    }
+}
+
+# Return an x between x0 and x1 at least 0.7 um from every riser
+proc rowcell::free_x {risers x0 x1} {
+    for {set x $x1} {$x >= $x0} {set x [expr {$x - 0.05}]} {
+        set clear 1
+        foreach item $risers {
+            if {abs([lindex $item 1] - $x) < 0.7} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $x
+        }
+    }
+    error "no room for a ring riser between $x0 and $x1 um"
+}
+
+# Draw a cell from its device list.
+# groups is a list of {kind devices}, kind one of substrate, nwell, own, domain.
+# Each device is a dict: name, kind (nfet or pfet), w, l, and nets d g s b.
+# ports lists the port nets in order; labels lists inner nets to label.
+proc rowcell::draw {groups ports labels} {
+    variable gap_same
+    variable gap_island
+    variable gap_wells
+    variable gap_domain
+    variable riser
+    variable track
+    variable pitch
+    variable clear
+
+    # Draw every device, its ring metal on the left for the body
+    set placed {}
+    set x 0.0
+    set previous ""
+    set domain_devices {}
+    set rings {}
+    foreach group $groups {
+        lassign $group kind devices
+        if {$previous ne ""} {
+            set x [expr {$x + ($kind eq "domain" || $previous eq "domain" ? $gap_domain : $gap_wells)}]
+        }
+        if {$kind eq "domain"} {
+            set x [expr {$x + [domain::margin]}]
+        }
+        set first 1
+        set last_kind ""
+        foreach spec $devices {
+            set device [devices::draw [dict get $spec kind] [dict get $spec w] {left} [dict get $spec l]]
+            set device [dict merge $device $spec]
+            lassign [dict get $device well] wx0 - wx1
+
+            # Keep rings of one well close, wells of different nets apart
+            if {!$first} {
+                if {$kind eq "own"} {
+                    set x [expr {$x + $gap_wells}]
+                } elseif {$kind eq "domain" && ([dict get $spec kind] eq "nfet" || $last_kind eq "nfet")} {
+                    set x [expr {$x + $gap_island}]
+                } else {
+                    set x [expr {$x + $gap_same}]
+                }
+            }
+            set device [devices::place $device [expr {$x - $wx0}] 0.0]
+            set x [expr {$x - $wx0 + $wx1}]
+            lappend placed $device
+            if {$kind eq "domain"} {
+                lappend domain_devices $device
+            }
+            set first 0
+            set last_kind [dict get $spec kind]
+        }
+        if {$kind eq "domain"} {
+            set rings [domain::enclose $domain_devices]
+            set x [expr {$x + [domain::margin]}]
+        }
+
+        # Merge the n-wells of a shared well into one
+        if {$kind eq "nwell"} {
+            set wells {}
+            foreach device [lrange $placed end-[expr {[llength $devices] - 1}] end] {
+                lappend wells [devices::shift $device [dict get $device well]]
+            }
+            magtools::paint_rect nwell {*}[magtools::bbox $wells]
+        }
+        set previous $kind
+    }
+
+    # Connect each device's terminals and collect the risers: {net x y}
+    set risers {}
+    foreach device $placed {
+        lassign [dict get $device origin] dx
+        set columns [dict get $device columns]
+        set first_x [devices::column_x $device first]
+        set second_x [devices::column_x $device second]
+        if {[llength $columns] == 2} {
+            # Keep the stacks clear of the gate pads on a narrow finger
+            set pad_bottom [lindex [devices::shift $device [lindex [dict get $device pads] 0]] 1]
+            set source_y [expr {min(0.0, $pad_bottom - 0.32)}]
+            set drain_y $source_y
+            stack [lindex $first_x 0] $source_y
+            stack [lindex $second_x 0] $drain_y
+        } else {
+            set half 1e9
+            foreach column $columns {
+                set half [expr {min($half, -[lindex $column 1], [lindex $column 2])}]
+            }
+            set outer [expr {min(1.0, $half - 0.1)}]
+            if {$outer < 0.55} {
+                error "[dict get $device name]: fingers of [expr {2 * $half}] um are too short for two straps"
+            }
+            strap $first_x [expr {-$outer}] -0.15
+            strap $second_x 0.15 $outer
+            set source_y [expr {(-0.15 - $outer) / 2}]
+            set drain_y [expr {(0.15 + $outer) / 2}]
+            via2 [lindex $first_x 0] $source_y
+            via2 [lindex $second_x 0] $drain_y
+        }
+        lappend risers [list [dict get $device s] [lindex $first_x 0] $source_y]
+        lappend risers [list [dict get $device d] [lindex $second_x 0] $drain_y]
+
+        # Gate: join the pads and carry them over the ring's right side
+        set pads {}
+        foreach rect [dict get $device pads] {
+            lappend pads [devices::shift $device $rect]
+        }
+        lassign [magtools::bbox $pads] gx0 gy0 gx1 gy1
+        lassign [devices::shift $device [dict get $device ring]] rx0 - rx1
+        set gate_x [expr {$rx1 + 0.1}]
+        magtools::paint_rect metal1 $gx0 $gy0 [expr {$gate_x + 0.16}] $gy1
+        set gate_y [expr {($gy0 + $gy1) / 2}]
+        stack $gate_x $gate_y
+        lappend risers [list [dict get $device g] $gate_x $gate_y]
+
+        # Body: the ring's left side on metal1
+        lassign [devices::shift $device [dict get $device metal left]] mx0 my0 mx1 my1
+        set body_x [expr {($mx0 + $mx1) / 2}]
+        stack $body_x 0.0
+        lappend risers [list [dict get $device b] $body_x 0.0]
+    }
+
+    # Ring risers of the 6.6 V domain
+    set top 0.0
+    foreach device $placed {
+        set top [expr {max($top, [lindex [devices::shift $device [dict get $device well]] 3])}]
+    }
+    if {[llength $rings]} {
+        lassign $rings inner outer
+        lassign $inner nx0 ny0 nx1 ny1
+        lassign $outer px0 py0 px1 py1
+        set half [expr {$domain::ring_width / 2}]
+        foreach {net x0 x1 y} [list v66 $nx0 $nx1 [expr {$ny1 + $half}] vss $px0 $px1 [expr {$py1 + $half}]] {
+            set x [free_x $risers [expr {$x0 + 0.3}] [expr {$x1 - 0.3}]]
+            stack $x $y
+            lappend risers [list $net $x $y]
+        }
+        set top [expr {max($top, $py1 + $domain::ring_width)}]
+    }
+
+    # One metal2 track per net above the row, in order of first use
+    set nets {}
+    foreach item $risers {
+        set net [lindex $item 0]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set y [expr {$top + $clear}]
+    set tracks [dict create]
+    foreach net $nets {
+        dict set tracks $net $y
+        set y [expr {$y + $pitch}]
+    }
+
+    # Check that no two risers share a column
+    set sorted [lsort -real -index 1 $risers]
+    for {set n 1} {$n < [llength $sorted]} {incr n} {
+        set gap [expr {[lindex $sorted $n 1] - [lindex $sorted [expr {$n - 1}] 1]}]
+        if {$gap < 0.66} {
+            error "risers of [lindex $sorted [expr {$n - 1}] 0] and [lindex $sorted $n 0] are only $gap um apart"
+        }
+    }
+
+    # Risers up to their tracks, tracks across their risers
+    set half [expr {$riser / 2}]
+    set spans [dict create]
+    foreach item $risers {
+        lassign $item net rx ry
+        set ty [dict get $tracks $net]
+        magtools::paint_rect metal3 [expr {$rx - $half}] $ry [expr {$rx + $half}] $ty
+        via2 $rx $ty
+        dict lappend spans $net $rx
+    }
+    set half [expr {$track / 2}]
+    dict for {net xs} $spans {
+        set ty [dict get $tracks $net]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        magtools::paint_rect metal2 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
+    }
+
+    # Ports in order, and inner nets, labelled on their tracks
+    set index 0
+    foreach net $ports {
+        incr index
+        if {![dict exists $tracks $net]} {
+            error "port $net reaches no device"
+        }
+        set ty [dict get $tracks $net]
+        set x0 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.2}]
+        magtools::port_label $net metal2 $index $x0 [expr {$ty - $half}] [expr {$x0 + 0.4}] [expr {$ty + $half}]
+    }
+    foreach net $labels {
+        set ty [dict get $tracks $net]
+        set x0 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.2}]
+        magtools::net_label $net metal2 $x0 [expr {$ty - $half}] [expr {$x0 + 0.4}] [expr {$ty + $half}]
+    }
+    return $placed
+}
