@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 WIDTHS := data/widths.tcl layout/fingers.tcl
 
 CELLS := hv_stack ls_3v3 ls_6v6 clamp
-BENCHES := stack
+BENCHES := stack ls_3v3 ls_6v6 chain clamp powerup
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)

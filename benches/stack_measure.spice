@@ -3,12 +3,11 @@
 * just before quench k. The swing is v_hi minus v_lo of the next cycle, and the slews
 * run from 20 to 80 % between those levels, least of the four cycles. An edge that
 * never reaches a threshold counts as a slew of 0. A level that can't be read stops
-* the figures and prints an error instead. cath_high_v is the last cycle's high level, and
-* gate_edge_ns the edge time of the gate drive, for the stack model.
+* the figures and prints an error instead. cath_high_v is the last cycle's high level, for
+* the stack model.
 .csparam m_start={t_start}
 .csparam m_period={1/f_clk}
 .csparam m_window={t_window}
-.csparam m_edge={t_edge}
 
 .control
 run
@@ -88,11 +87,9 @@ if failures > 0
   echo "Error: stack measures: $&failures cathode levels could not be read"
 else
   let cath_high_v = v_hi
-  let gate_edge_ns = $&m_edge * 1e9
   print swing_v
   print slew_rise_vns
   print slew_fall_vns
   print cath_high_v
-  print gate_edge_ns
 end
 .endc

@@ -6,20 +6,24 @@ namespace eval ls_6v6 {
     # Devices by well: name kind length and nets d g s b; widths come from the widths file
     variable groups {
         substrate {
-            in  nfet 0.5 {inb in vss vss}
-            n1  nfet 0.5 {y1 in vss vss}
-            c1  nfet 0.5 {x1 v33 y1 vss}
-            s1  nfet 16  {g1 in vss vss}
+            s1  nfet 16  {g1 inp vss vss}
             s2  nfet 16  {g2 inb vss vss}
-            c2  nfet 0.5 {x2 v33 y2 vss}
-            n2  nfet 0.5 {y2 inb vss vss}
         }
         nwell {
-            ip  pfet 0.5 {inb in v33 v33}
-            u1  pfet 0.5 {g1 in v33 v33}
+            u1  pfet 0.5 {g1 inp v33 v33}
             k1  pfet 0.5 {g1 g1 v33 v33}
+            ip  pfet 0.5 {inb in v33 v33}
+            bp  pfet 0.5 {inp inb v33 v33}
             k2  pfet 0.5 {g2 g2 v33 v33}
             u2  pfet 0.5 {g2 inb v33 v33}
+        }
+        substrate {
+            in  nfet 0.5 {inb in vss vss}
+            bn  nfet 0.5 {inp inb vss vss}
+            n1  nfet 0.5 {y1 inp vss vss}
+            c1  nfet 0.5 {x1 v33 y1 vss}
+            c2  nfet 0.5 {x2 v33 y2 vss}
+            n2  nfet 0.5 {y2 inb vss vss}
         }
         own {
             d1  pfet 0.5 {x1 g1 q1 q1}
@@ -40,7 +44,7 @@ namespace eval ls_6v6 {
 proc ls_6v6::draw {widths} {
     variable groups
     set layout {}
-    dict for {kind devices} $groups {
+    foreach {kind devices} $groups {
         set specs {}
         foreach {name type length nets} $devices {
             lassign $nets d g s b
@@ -49,5 +53,5 @@ proc ls_6v6::draw {widths} {
         }
         lappend layout [list $kind $specs]
     }
-    rowcell::draw $layout {in out v33 v66 vss} {q1 q2}
+    rowcell::draw $layout {in out v33 v66 vss} {q1 q2 inp inb}
 }

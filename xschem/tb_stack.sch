@@ -34,4 +34,9 @@ C {code_shown.sym} -320 -300 0 0 {name=stimulus only_toplevel=true value="* Cycl
 .param t_start=1n t_edge=0.2n t_charge=1.5n t_window=3n
 .tran 20p \{t_start + 4/f_clk + 0.1n\} 0 20p
 .include ../../benches/stack_measure.spice
+.csparam m_edge=\{t_edge\}
+.control
+let gate_edge_ns = $&m_edge * 1e9
+print gate_edge_ns
+.endc
 .include ../../benches/stress_save.spice"}

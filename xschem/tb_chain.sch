@@ -1,0 +1,65 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {chain bench: the window and charge pulses through ls_3v3 and ls_6v6 into hv_stack} -400 -500 0 0 0.3 0.3 {}
+C {ls_3v3.sym} 0 0 0 0 {name=xwin}
+C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=winb}
+C {lab_pin.sym} 80 -60 0 1 {name=l2 lab=gn}
+C {lab_pin.sym} -80 -20 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} -80 20 0 0 {name=l4 lab=v33}
+C {lab_pin.sym} -80 60 0 0 {name=l5 lab=0}
+C {ls_3v3.sym} 0 300 0 0 {name=xchg}
+C {lab_pin.sym} -80 240 0 0 {name=l6 lab=chgb}
+C {lab_pin.sym} 80 240 0 1 {name=l7 lab=c33}
+C {lab_pin.sym} -80 280 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} -80 320 0 0 {name=l9 lab=v33}
+C {lab_pin.sym} -80 360 0 0 {name=l10 lab=0}
+C {ls_6v6.sym} 300 300 0 0 {name=xgp}
+C {lab_pin.sym} 220 240 0 0 {name=l11 lab=c33}
+C {lab_pin.sym} 380 240 0 1 {name=l12 lab=gp}
+C {lab_pin.sym} 220 280 0 0 {name=l13 lab=v33}
+C {lab_pin.sym} 220 320 0 0 {name=l14 lab=v66}
+C {lab_pin.sym} 220 360 0 0 {name=l15 lab=0}
+C {hv_stack.sym} 600 0 0 0 {name=xdut}
+C {lab_pin.sym} 680 -40 0 1 {name=l16 lab=cath}
+C {lab_pin.sym} 520 40 0 0 {name=l17 lab=gn}
+C {lab_pin.sym} 520 -40 0 0 {name=l18 lab=gp}
+C {lab_pin.sym} 520 0 0 0 {name=l19 lab=v33}
+C {lab_pin.sym} 600 -100 0 0 {name=l20 lab=v66}
+C {lab_pin.sym} 600 100 0 0 {name=l21 lab=0}
+C {capa.sym} 800 0 0 0 {name=Cspad m=1 value="\{c_spad\}"}
+C {lab_pin.sym} 800 -30 0 0 {name=l22 lab=cath}
+C {lab_pin.sym} 800 30 0 0 {name=l23 lab=0}
+C {capa.sym} 900 0 0 0 {name=Cpad m=1 value="\{c_pad\}"}
+C {lab_pin.sym} 900 -30 0 0 {name=l24 lab=cath}
+C {lab_pin.sym} 900 30 0 0 {name=l25 lab=0}
+C {vsource.sym} -400 0 0 0 {name=Vvdd value="\{vdd\}"}
+C {lab_pin.sym} -400 -30 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} -400 30 0 0 {name=l27 lab=0}
+C {vsource.sym} -300 0 0 0 {name=Vv33 value="\{v33\}"}
+C {lab_pin.sym} -300 -30 0 0 {name=l28 lab=v33}
+C {lab_pin.sym} -300 30 0 0 {name=l29 lab=0}
+C {vsource.sym} -200 0 0 0 {name=Vv66 value="\{v66\}"}
+C {lab_pin.sym} -200 -30 0 0 {name=l30 lab=v66}
+C {lab_pin.sym} -200 30 0 0 {name=l31 lab=0}
+C {vsource.sym} -400 300 0 0 {name=Vwinb value="pulse(\{vdd\} 0 \{t_start\} \{t_edge\} \{t_edge\} \{t_window - t_edge\} \{1/f_clk\})"}
+C {lab_pin.sym} -400 270 0 0 {name=l32 lab=winb}
+C {lab_pin.sym} -400 330 0 0 {name=l33 lab=0}
+C {vsource.sym} -300 300 0 0 {name=Vchgb value="pulse(\{vdd\} 0 \{t_start\} \{t_edge\} \{t_edge\} \{t_charge\} \{1/f_clk\})"}
+C {lab_pin.sym} -300 270 0 0 {name=l34 lab=chgb}
+C {lab_pin.sym} -300 330 0 0 {name=l35 lab=0}
+C {code_shown.sym} -400 -450 0 0 {name=stimulus only_toplevel=true value="* The window pulse opens N0 for t_window; the charge pulse, driven from the same edge, holds P0 on
+.param t_start=1n t_edge=0.1n t_charge=3n t_window=6.5n
+.tran 20p \{t_start + 4/f_clk + 0.1n\} 0 20p
+.include ../../benches/stack_measure.spice
+.control
+let t0 = $&m_start
+let t1 = t0 + 4 * $&m_period
+meas tran i_v66 avg i(vv66) from=t0 to=t1
+let i66_ua = -i_v66 * 1e6
+print i66_ua
+.endc
+.include ../../benches/stress_save.spice"}
