@@ -212,33 +212,39 @@ proc stress::flat_net {node prefix map} {
     return [expr {$prefix eq "" ? $node : "$prefix.$node"}]
 }
 
-# Read an ASCII ngspice raw file: a dict of names (lower case, v() removed) and columns
-proc stress::read_raw {path} {
+# Read an ASCII ngspice raw file: a dict of names (lower case, v() removed) and columns.
+# With a list of wanted names, only time and those columns are kept. The file is read a line
+# at a time, because a long transient holds tens of megabytes.
+proc stress::read_raw {path {wanted {}}} {
     if {![file exists $path]} {
         error "no voltage file $path"
     }
     set channel [open $path]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    try {
+        return [read_raw_lines $channel $path $wanted]
+    } finally {
+        close $channel
+    }
+}
+
+proc stress::read_raw_lines {channel path wanted} {
     set count -1
     set points -1
     set names {}
-    set index 0
-    set total [llength $lines]
 
     # Header
-    while {$index < $total} {
-        set line [lindex $lines $index]
-        incr index
+    set found 0
+    while {[gets $channel line] >= 0} {
         if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} continue
         if {[regexp {^No\. Points:\s*(\d+)} $line -> points]} continue
         if {[regexp {^Flags:\s*(.*)} $line -> flags] && [string match *complex* $flags]} {
             error "$path holds complex data, not a transient"
         }
-        if {[string match Values:* $line] || [string match Binary:* $line]} {
-            if {[string match Binary:* $line]} {
-                error "$path is binary; write it with filetype=ascii"
-            }
+        if {[string match Binary:* $line]} {
+            error "$path is binary; write it with filetype=ascii"
+        }
+        if {[string match Values:* $line]} {
+            set found 1
             break
         }
         if {[string match Variables:* $line]} {
@@ -246,8 +252,10 @@ proc stress::read_raw {path} {
                 error "$path: Variables before No. Variables"
             }
             for {set n 0} {$n < $count} {incr n} {
-                set fields [regexp -all -inline {\S+} [lindex $lines $index]]
-                incr index
+                if {[gets $channel entry] < 0} {
+                    error "$path ends inside its variable list"
+                }
+                set fields [regexp -all -inline {\S+} $entry]
                 if {[llength $fields] < 3 || [lindex $fields 0] != $n} {
                     error "$path: variable line $n is garbled"
                 }
@@ -257,11 +265,24 @@ proc stress::read_raw {path} {
             }
         }
     }
-    if {$count < 1 || $points < 1 || [llength $names] != $count} {
+    if {!$found || $count < 1 || $points < 1 || [llength $names] != $count} {
         error "$path has no readable header"
     }
     if {[lindex $names 0] ne "time"} {
         error "$path is not a transient: its first variable is [lindex $names 0]"
+    }
+
+    # Keep the wanted columns only
+    set keep {}
+    set n 0
+    foreach name $names {
+        lappend keep [expr {$n == 0 || ![llength $wanted] || $name in $wanted}]
+        incr n
+    }
+    foreach name $wanted {
+        if {$name ni $names} {
+            error "the voltage file has no node $name"
+        }
     }
 
     # Values: each point starts with its index, then one value a line
@@ -269,12 +290,11 @@ proc stress::read_raw {path} {
     for {set point 0} {$point < $points} {incr point} {
         for {set n 0} {$n < $count} {incr n} {
             set fields {}
-            while {![llength $fields] && $index < $total} {
-                set fields [regexp -all -inline {\S+} [lindex $lines $index]]
-                incr index
-            }
-            if {![llength $fields]} {
-                error "$path is truncated at point $point of $points"
+            while {![llength $fields]} {
+                if {[gets $channel line] < 0} {
+                    error "$path is truncated at point $point of $points"
+                }
+                set fields [regexp -all -inline {\S+} $line]
             }
             if {$n == 0} {
                 if {[llength $fields] != 2 || [lindex $fields 0] != $point} {
@@ -290,12 +310,16 @@ proc stress::read_raw {path} {
             if {![string is double -strict $value]} {
                 error "$path: value $n of point $point is not a number: $value"
             }
-            lset columns $n end+1 $value
+            if {[lindex $keep $n]} {
+                lset columns $n end+1 $value
+            }
         }
     }
     set result [dict create]
-    foreach name $names column $columns {
-        dict set result $name $column
+    foreach name $names column $columns flag $keep {
+        if {$flag} {
+            dict set result $name $column
+        }
     }
     return $result
 }
@@ -370,7 +394,15 @@ proc stress::main {argv} {
     set limits [read_limits $limits_path]
     set devices [devices $deck $limits]
     puts "stress: [llength $devices] MOS devices in [file tail $deck]"
-    set results [margins $devices $limits [read_raw $raw]]
+    set nets {}
+    foreach device $devices {
+        foreach net [lrange $device 2 end] {
+            if {$net ne "0" && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    set results [margins $devices $limits [read_raw $raw $nets]]
     lassign [lindex $results 0] margin name model pair peak limit at nets
     puts [format "stress_margin_v = %.6g" $margin]
     puts [format "stress worst: %s (%s, d g s b on %s) |%s| reaches %.4g V against %.4g V at %.4g ns" \

@@ -13,17 +13,22 @@ id   failing case                              severity fix                     
 O1   The nominal request at ss_hot (v66 =      high     Rows are classified per corner as met,    Step 8: sizer test on the nominal
      5.94 V) is infeasible for any width, so            missed or out of reach at any area;       request. The exit status is reopened by
      ``make size`` exits 3.                             rows out of reach leave the search.       the second review (case 5 below).
-O2   A cascoded ls_6v6 leaves gp one pfet      high     ls_6v6 ends in a D66 inverter; the sizer  Step 3: ls_6v6 bench prints the gp low
-     threshold above v33, so P0 needs five              takes P0's drive at the real gp level.    level at each corner.
-     times the width.
+O2   A cascoded ls_6v6 leaves gp one pfet      high     ls_6v6 ends in a D66 inverter; the sizer  ls6_gp_low: gp low within 1 uV of v33
+     threshold above v33, so P0 needs five              takes P0's drive at the real gp level.    at every corner (commit 8efcda8). The
+     times the width.                                                                             cascode gates are switched one pfet
+                                                                                                  threshold lower while their side pulls
+                                                                                                  down (doc/shifters.rst). Step 8: the
+                                                                                                  sizer's drive model.
 O3   CI runs three signoff runs and CACE,      high     See B3 and B4.                            .ci/run time on 2 cores, doc/timing.rst
      about 140 minutes on 2 cores.                                                                (99 s at step 2).
 O4   The trust check reads figures that the    high     Trust requests are signoff                Step 9: signoff runs of
      locked load never produces.                        configurations with locked limits.        gate_channel_halfload and _fastslew.
 O5   Nine channels draw 0.83 to 0.91 mA        high,    The stretch row stays; two-step charge    Step 6: gate.i66_ua at ff_cold. Listed
      from a 0.7 mA rail.                       stretch  is the study that aims at it.             in signoff/pending (stretch:rail_current).
-L1   v33 collapsing with v66 held puts 6.6     high     Powerup bench with the real sequences;    Step 3: powerup.stress_margin_v over
-     to 7.26 V on P1's gate oxide.                      clamp keeps v66 - v33 below 5.5 V.        every sequence.
+L1   v33 collapsing with v66 held puts 6.6     high     Powerup bench with the real sequences;    stress_powerup: least margin 0.29 V at
+     to 7.26 V on P1's gate oxide.                      clamp keeps v66 - v33 below 5.5 V.        ff_cold, v33 collapsing inside a window;
+                                                                                                  clamp_hold: 4.55 V at most (commit
+                                                                                                  8efcda8, doc/clamp.rst).
 L2   Photons at the window's start or end      high     Photons at start, middle and end; sense   Step 5: photon.missed and
      are masked or delayed.                             orders the falls of cath and nm.          photon.av_delay_ns at three times.
 L3   The ss_hot swing row was called out of    high     Decided by the extracted simulation;      stack_swing_corners in signoff: 6.060 V
@@ -36,8 +41,12 @@ L3   The ss_hot swing row was called out of    high     Decided by the extracted
 L4   MOS capacitors on the rail see 7.26 V;    high     Capacitor choice drops options beyond     Step 10: pump.stress_margin_v and the
      the stress table fails MIM capacitors.             their rating; the table judges MOS only.  sizer test on the capacitor choice.
 L5   See B4.                                   high     See B4.                                   .ci/run time on 2 cores.
-B1   ls_6v6 with a contending latch draws      high,    ls_6v6 draws no static current from v66.  Step 3: ls_6v6 bench supply currents;
-     about 90 uA from v66.                     stretch                                            step 6: gate.i66_ua.
+B1   ls_6v6 with a contending latch draws      high,    ls_6v6 draws no static current from v66.  ls6_i66_static: 0.12 to 0.25 uA (commit
+     about 90 uA from v66.                     stretch                                            8efcda8). Its mean v66 current while
+                                                                                                  switching is 112 to 139 uA, far over the
+                                                                                                  10 uA allocation; chain_i66 (stretch)
+                                                                                                  shows 226 to 276 uA for the channel.
+                                                                                                  Listed in signoff/pending.
 B2   Thick-oxide logic at 1.62 V, ss_hot,      high     Window gate and latch in D33; one D18     Step 5: photon.av_delay_ns at ss_hot.
      takes 1.5 ns for the flag path.                    stage drives flag; r_av fixed at 1 kohm.
 B3   A whole gate_channel sign-off run takes   high     Per-run CPU targets, 20 ps maximum step,  The stack bench uses a 20 ps maximum step
@@ -55,10 +64,10 @@ B5   MOS flying capacitors lose 13.5 mW in     medium   Bottom-plate loss in the
 Second review
 -------------
 
-A second reading of the plan and the specification found five more cases. None of the parts
-they concern exists yet, so each rule is held in signoff/pending (key ``review:...``) until its
-part is built, and is written down here. Where hv_stack could show a case on its own, the run is
-named.
+A second reading of the plan and the specification found five more cases. Case 3 is fixed and
+kept as rows of the project's configuration. The parts the other cases concern don't exist yet,
+so each rule is held in signoff/pending (key ``review:...``) until its part is built, and is
+written down here. Where hv_stack could show a case on its own, the run is named.
 
 ==== ===================================== ========================================== ======================================
 case what goes wrong                       rule for the part                          shown by, and where it will be covered
@@ -76,10 +85,14 @@ case what goes wrong                       rule for the part                    
      trip point at ss_hot.                 at the highest value, the detector is      review:v_bo_range.
                                            designed for it, and the datasheet prints
                                            the range.
-3    With vdd off and the rails up, the    With vdd absent, gn and gp are both high   hv_stack at tt with gn and gp at v33:
-     shifters' inputs are both 0 V, so N0  (N0 on, P0 off). The powerup bench fails   2.12 mA from v66 and cath at 4.02 V
-     and P0 can both be on and short the   on static v66 current or a raised cath in  (benches/hand/both_on.spice, hv_stack of commit
-     rail through the stack.               that state.                                798cd3d). Step 3: review:vdd_off_state.
+3    With vdd off and the rails up, the    With vdd absent, gn and gp are both high   Fixed in ls_3v3: a vdd detector pulls
+     shifters' inputs are both 0 V, so N0  (N0 on, P0 off). The powerup bench fails   its latch so the output holds N0 on.
+     and P0 can both be on and short the   on static v66 current or a raised cath in  Before the fix, hv_stack at tt with gn
+     rail through the stack.               that state.                                and gp at v33 drew 2.12 mA from v66
+                                                                                      (benches/hand/both_on.spice). Rows
+                                                                                      powerup_vdd_off_i66 (0.46 to 0.81 uA)
+                                                                                      and powerup_vdd_off_cath (0 V), commit
+                                                                                      8efcda8.
 4    oneshot gives one pulse, so P0 stays  oneshot gets a second output for ls_6v6:   Not simulated: needs oneshot and the
      on for the whole window and feeds     a charge pulse that lasts until cath is    SPAD model. Step 4:
      an avalanche instead of letting cath  full at every corner and turns P0 off      review:charge_pulse.

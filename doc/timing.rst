@@ -3,9 +3,7 @@ Run times
 
 CI must end within 60 minutes and is budgeted at 50 minutes on 2 cores. These times show
 where the project stands against that budget and against the per-run targets of the design
-review (B3 and B4).
-
-Each was taken on a clean clone beside a copy of shared/, with an empty HOME.
+review (B3 and B4). Each was taken on a clean clone beside a copy of shared/, with an empty HOME.
 
 ======================================== ======= =================================== ============
 what                                     commit  run                                 time
@@ -13,14 +11,17 @@ what                                     commit  run                            
 one stack run, extracted, ss_hot         943803e ``taskset -c 0 ngspice -b run.sp``  0.4 s CPU
                                                  on the deck signoff wrote, 3 times
 its post script (stress check, model)    943803e ``taskset -c 0``                    0.6 s CPU
-whole sign-off of gate_channel           943803e ``taskset -c 0,1 signoff run        67 s wall
-                                                 signoff/gate_channel.toml``         (103 s CPU)
-CI                                       943803e ``taskset -c 0,1 bash .ci/run``     99 s wall
-CI, before the device tables and stress  798cd3d ``taskset -c 0,1 bash .ci/run``     30 s wall
+one chain run, extracted, ss_hot         8efcda8 as above                            2.1 s CPU
+one powerup run, extracted, ff_cold      8efcda8 as above, 8.4 us transient          5.8 s CPU
+its stress check (70 MB voltage file)    8efcda8 ``tclsh checks/stress.tcl``         12 s CPU
+whole sign-off of gate_channel           8efcda8 ``taskset -c 0,1 signoff run        218 s wall
+                                                 signoff/gate_channel.toml``         (407 s CPU)
+CI                                       8efcda8 ``taskset -c 0,1 bash .ci/run``     236 s wall
+CI, hv_stack and its bench only          798cd3d ``taskset -c 0,1 bash .ci/run``     30 s wall
 ======================================== ======= =================================== ============
 
-The sign-off run holds 33 stack runs per pass (3 corners and 30 samples at tt), DRC, LVS,
-extraction, and four planted faults, each of which rebuilds the views in a copy of the project
-and reruns its row. CI also rebuilds the device tables (six ngspice decks on two workers) for
-the rebuilt check. The stack bench is far below the 20 s target of the gate bench, because it
-simulates four extracted devices for 51 ns.
+The sign-off run holds 33 runs of each of the stack and chain benches (3 corners and 30 samples
+at tt), 3 runs each of the shifter, clamp and powerup benches, DRC, LVS, extraction of four
+cells, and five planted faults, each of which rebuilds the views in a copy of the project and
+reruns its row. CI also rebuilds the device tables for the rebuilt check. All of it stays under
+5 minutes of the 50-minute budget.

@@ -6,10 +6,10 @@ stack of four thick-oxide switches (hv_stack) whose cascodes hold every device i
 gate rating. The tool writes each cell's xschem schematic and Magic layout from one widths file
 and proves the result after extraction over three corners and mismatch.
 
-The first cell, hv_stack, is built and signed off in CI, together with the sizer's device
-tables, its ngspice runner and the stress check. The level shifters, one-shot, sense path,
-clamp, top cell, the sizer's search and the rail follow; signoff/pending lists every part that
-is not built yet.
+hv_stack, the two level shifters (ls_3v3, ls_6v6) and the clamp are built and signed off in CI,
+together with the sizer's device tables, its ngspice runner, the stress check and the guard ring
+check. The one-shot, sense path, top cell, the sizer's search and the rail follow;
+signoff/pending lists every part that is not built yet.
 
 ## Set-up
 
@@ -73,7 +73,7 @@ companions once their benches exist.
 |---|---|
 | data/ | widths.tcl, the device widths of every cell; devices/, the device tables |
 | sizer/ | the vinstack package and command |
-| checks/ | the stress check (doc/stress.rst) |
+| checks/ | the stress check (doc/stress.rst), the guard ring check (doc/guard_ring.rst) |
 | xschem/ | cell schematics and symbols, testbenches (tb_*.sch) |
 | layout/ | Magic Tcl generators |
 | benches/ | measure scripts included by the testbench decks |
