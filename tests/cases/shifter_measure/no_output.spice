@@ -1,0 +1,6 @@
+* shifter measure case: the deck has no node out
+* expect error
+Vin in 0 pwl(0.0000n 0 1.0000n 0 1.1000n 1.8 6.0000n 1.8 6.1000n 0 13.5000n 0 13.6000n 1.8 18.5000n 1.8 18.6000n 0 26.0000n 0)
+Vother other 0 1
+Rother other 0 1k
+Rin in 0 1k
