@@ -41,9 +41,10 @@ L3   The ss_hot swing row was called out of    high     Decided by the extracted
 L4   MOS capacitors on the rail see 7.26 V;    high     Capacitor choice drops options beyond     Step 10: pump.stress_margin_v and the
      the stress table fails MIM capacitors.             their rating; the table judges MOS only.  sizer test on the capacitor choice.
 L5   See B4.                                   high     See B4.                                   .ci/run time on 2 cores.
-B1   ls_6v6 with a contending latch draws      high,    ls_6v6 draws no static current from v66.  ls6_i66_static: 0.12 to 0.25 uA (commit
-     about 90 uA from v66.                     stretch                                            8efcda8). Its mean v66 current while
-                                                                                                  switching is 112 to 139 uA, far over the
+B1   ls_6v6 with a contending latch draws      high,    ls_6v6 draws no static current from v66.  ls6_i66_static_high and _low: 1.03 nA
+     about 90 uA from v66.                     stretch                                            at most (commit dc1d31e). Its mean v66
+                                                                                                  current while switching is 112 to 139
+                                                                                                  uA (commit 8efcda8), far over the
                                                                                                   10 uA allocation; chain_i66 (stretch)
                                                                                                   shows 226 to 276 uA for the channel.
                                                                                                   Listed in signoff/pending.

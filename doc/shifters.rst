@@ -75,7 +75,9 @@ Benches
 
 The ls_3v3 bench drives two pulses at f_clk into the gate of a 9 um N0, then lets vdd fall with
 the input low and the rails up. The ls_6v6 bench drives two pulses into the gate of a 27 um P0,
-then holds the input low for a period and high, and reads the steady v66 current after each.
+then holds the input low for a period and high. The steady v66 currents come from the operating
+point, of the main instance with its input low and of a second instance with its input tied
+high.
 Delays run from the input's midpoint to the output's midpoint on the second pulse. Both benches
 run the stress check as their post script.
 
@@ -107,11 +109,13 @@ ls_6v6 gp low level, V         3.300     2.970     3.630     v33 + 0.05
 ls_6v6 gp high level, V        6.600     5.940     7.260     v66 - 0.05
 ls_6v6 v33 current, uA         16.0      12.0      22.6
 ls_6v6 v66 current, uA         124       112       139
-ls_6v6 static v66 current, uA  0.25      0.16      0.12      1.0
+ls_6v6 static v66 current, nA  0.05      1.03      0.04      1000
 ls_6v6 stress margin, V        0.45      1.52      0.30      0
 ============================== ========= ========= ========= ============
 
-Supply currents are means over one cycle, with the load's gate charge included.
+Supply currents are means over one cycle, with the load's gate charge included. The static v66
+current is the larger of the operating points with the input low and high, from a second
+instance whose input is tied to v33 (commit dc1d31e; the other figures are unchanged there).
 
 Chain, same run:
 

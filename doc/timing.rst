@@ -17,6 +17,7 @@ its stress check (70 MB voltage file)    8efcda8 ``tclsh checks/stress.tcl``    
 whole sign-off of gate_channel           8efcda8 ``taskset -c 0,1 signoff run        218 s wall
                                                  signoff/gate_channel.toml``         (407 s CPU)
 CI                                       8efcda8 ``taskset -c 0,1 bash .ci/run``     236 s wall
+CI                                       dc1d31e ``taskset -c 0,1 bash .ci/run``     251 s wall
 CI, hv_stack and its bench only          798cd3d ``taskset -c 0,1 bash .ci/run``     30 s wall
 ======================================== ======= =================================== ============
 

@@ -43,15 +43,5 @@ namespace eval ls_6v6 {
 # Draw ls_6v6 into the current cell from the widths dict
 proc ls_6v6::draw {widths} {
     variable groups
-    set layout {}
-    foreach {kind devices} $groups {
-        set specs {}
-        foreach {name type length nets} $devices {
-            lassign $nets d g s b
-            lappend specs [dict create name $name kind $type w [device_width $widths ls_6v6 $name] \
-                l $length d $d g $g s $s b $b]
-        }
-        lappend layout [list $kind $specs]
-    }
-    rowcell::draw $layout {in out v33 v66 vss} {q1 q2 inp inb}
+    rowcell::draw_table ls_6v6 $groups $widths {in out v33 v66 vss} {q1 q2 inp inb}
 }

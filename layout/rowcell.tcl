@@ -48,6 +48,22 @@ proc rowcell::strap {xs y0 y1 {extend {}}} {
     }
 }
 
+# Draw a cell from a table of groups: kind, then name kind length {d g s b} for each device,
+# with the widths taken from the widths dict under the cell's name
+proc rowcell::draw_table {cell groups widths ports labels} {
+    set layout {}
+    foreach {kind devices} $groups {
+        set specs {}
+        foreach {name type length nets} $devices {
+            lassign $nets d g s b
+            lappend specs [dict create name $name kind $type w [device_width $widths $cell $name] \
+                l $length d $d g $g s $s b $b]
+        }
+        lappend layout [list $kind $specs]
+    }
+    return [draw $layout $ports $labels]
+}
+
 # Return an x between x0 and x1 at least 0.7 um from every riser
 proc rowcell::free_x {risers x0 x1} {
     for {set x $x1} {$x >= $x0} {set x [expr {$x - 0.05}]} {
