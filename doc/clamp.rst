@@ -24,7 +24,9 @@ Benches
 The clamp bench reads the leakage from v66 at the corner's rails, and then lets v33 fall from its
 corner value to ground in 1 us while 8 pF alone holds v66 (the decoupling budget of the channel,
 about 4000 um2 of MIM, taken as sitting on v66). A collapse ten times faster needs a wider clamp:
-with 10 um devices v66 minus v33 reaches 5.7 V at tt for a 100 ns collapse.
+with 10 um devices v66 minus v33 reaches 5.66 V at tt and 5.73 V at ff_cold for a 100 ns
+collapse (``signoff sim signoff/gate_channel.toml clamp --samples 0 --at t_fall=100e-9``,
+extracted, commit faac8d4).
 
 The powerup bench runs hv_stack, both shifters of the chain and the clamp through the real
 sequences in one 8.4 us transient:
