@@ -144,6 +144,21 @@ proc devices::shift {device rect} {
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
+# Return the x centre of a placed device's metal1 ring side
+proc devices::side_x {device side} {
+    lassign [shift $device [dict get $device metal $side]] x0 - x1
+    return [expr {($x0 + $x1) / 2.0}]
+}
+
+# Return the box around a placed device's gate pads
+proc devices::gate_box {device} {
+    set pads {}
+    foreach pad [dict get $device pads] {
+        lappend pads [shift $device $pad]
+    }
+    return [magtools::bbox $pads]
+}
+
 # Return the x centers of the even (first) or odd (second) columns in top-cell coordinates
 proc devices::column_x {device parity} {
     lassign [dict get $device origin] dx

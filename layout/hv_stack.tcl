@@ -15,23 +15,6 @@ namespace eval hv_stack {
     variable pad_clear 1.0
 }
 
-# Paint a via1 column over x, with metal1 and metal2 beyond its ends
-proc hv_stack::via_column {x y0 y1} {
-    set x0 [expr {$x - 0.13}]
-    set x1 [expr {$x + 0.13}]
-    magtools::paint_rect metal1 $x0 [expr {$y0 - 0.06}] $x1 [expr {$y1 + 0.06}]
-    magtools::paint_rect metal2 $x0 [expr {$y0 - 0.06}] $x1 [expr {$y1 + 0.06}]
-    magtools::paint_rect via1 $x0 $y0 $x1 $y1
-}
-
-# Paint a metal2 strap from x0 to x1 with via1 on every listed x
-proc hv_stack::strap {x0 x1 y0 y1 vias} {
-    magtools::paint_rect metal2 [expr {$x0 - 0.2}] $y0 [expr {$x1 + 0.2}] $y1
-    foreach x $vias {
-        via_column $x [expr {$y0 + 0.06}] [expr {$y1 - 0.06}]
-    }
-}
-
 # Draw the stack into the current cell from its four widths in um
 proc hv_stack::draw {n0 n1 p1 p0} {
     variable island_gap
@@ -95,34 +78,34 @@ proc hv_stack::draw {n0 n1 p1 p0} {
 
     # vss: p+ ring, N0's ring and sources
     set ring_left [expr {$px0 - $half}]
-    set vias [list $ring_left [side_x $n0 left] {*}[devices::column_x $n0 first]]
-    strap $ring_left [lindex $vias end] $a0 $a1 $vias
+    set vias [list $ring_left [devices::side_x $n0 left] {*}[devices::column_x $n0 first]]
+    magtools::strap $vias $a0 $a1
 
     # nm: N0's drains, N1's ring and sources
-    set vias [concat [devices::column_x $n0 second] [list [side_x $n1 left]] [devices::column_x $n1 first]]
-    strap [lindex $vias 0] [lindex $vias end] $b0 $b1 $vias
+    set vias [concat [devices::column_x $n0 second] [list [devices::side_x $n1 left]] [devices::column_x $n1 first]]
+    magtools::strap $vias $b0 $b1
     magtools::net_label nm metal2 [lindex $vias 0] $b0 [lindex $vias end] $b1
 
     # cath: N1's and P1's drains
     set vias [concat [devices::column_x $n1 second] [devices::column_x $p1 second]]
-    strap [lindex $vias 0] [lindex $vias end] $a0 $a1 $vias
+    magtools::strap $vias $a0 $a1
     set cath_x [expr {([lindex [devices::column_x $n1 second] end] + [lindex [devices::column_x $p1 second] 0]) / 2.0}]
 
     # pm: P1's sources and P0's drains
     set vias [concat [devices::column_x $p1 first] [devices::column_x $p0 second]]
-    strap [lindex $vias 0] [lindex $vias end] $b0 $b1 $vias
+    magtools::strap $vias $b0 $b1
     magtools::net_label pm metal2 [lindex $vias 0] $b0 [lindex $vias end] $b1
 
     # v66: P0's sources, its ring and the n+ ring
     set ring_right [expr {$nx1 + $half}]
-    set vias [concat [devices::column_x $p0 first] [list [side_x $p0 right] $ring_right]]
-    strap [lindex $vias 0] $ring_right $a0 $a1 $vias
+    set vias [concat [devices::column_x $p0 first] [list [devices::side_x $p0 right] $ring_right]]
+    magtools::strap $vias $a0 $a1
 
     # Gate straps on metal1, N1 and P1 joined across the gap on v33
     set gn_x [gate_strap $n0]
     set gp_x [gate_strap $p0]
-    lassign [gate_box $n1] - left_y0 left_x1 left_y1
-    lassign [gate_box $p1] right_x0 right_y0 - right_y1
+    lassign [devices::gate_box $n1] - left_y0 left_x1 left_y1
+    lassign [devices::gate_box $p1] right_x0 right_y0 - right_y1
     gate_strap $n1
     gate_strap $p1
     set v33_x $cath_x
@@ -156,24 +139,9 @@ proc hv_stack::draw {n0 n1 p1 p0} {
     magtools::port_label vss metal1 6 [expr {$vss_x - 0.17}] $py0 [expr {$vss_x + 0.17}] [expr {$py0 + 1.0}]
 }
 
-# Return the x centre of a device's metal1 ring side in top-cell coordinates
-proc hv_stack::side_x {device side} {
-    lassign [devices::shift $device [dict get $device metal $side]] x0 - x1
-    return [expr {($x0 + $x1) / 2.0}]
-}
-
-# Return the box around a device's gate pads in top-cell coordinates
-proc hv_stack::gate_box {device} {
-    set pads {}
-    foreach pad [dict get $device pads] {
-        lappend pads [devices::shift $device $pad]
-    }
-    return [magtools::bbox $pads]
-}
-
 # Join a device's gate pads with metal1 and return the strap's x centre
 proc hv_stack::gate_strap {device} {
-    lassign [gate_box $device] x0 y0 x1 y1
+    lassign [devices::gate_box $device] x0 y0 x1 y1
     magtools::paint_rect metal1 $x0 $y0 $x1 $y1
     return [expr {($x0 + $x1) / 2.0}]
 }

@@ -75,6 +75,19 @@ proc magtools::paint_ring {layer x0 y0 x1 y1 width} {
     paint_rect $layer $x1 $y0 $c $y1
 }
 
+# Paint a metal2 strap across the listed x, with a via1 column on each and metal1 under it
+proc magtools::strap {xs y0 y1 {extend {}}} {
+    set x0 [tcl::mathfunc::min {*}$xs {*}$extend]
+    set x1 [tcl::mathfunc::max {*}$xs {*}$extend]
+    paint_rect metal2 [expr {$x0 - 0.2}] $y0 [expr {$x1 + 0.2}] $y1
+    foreach x $xs {
+        set a [expr {$x - 0.13}]
+        set b [expr {$x + 0.13}]
+        paint_rect metal1 $a $y0 $b $y1
+        paint_rect via1 $a [expr {$y0 + 0.06}] $b [expr {$y1 - 0.06}]
+    }
+}
+
 # Label a port on metal over a rectangle in um
 proc magtools::port_label {name layer index x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um

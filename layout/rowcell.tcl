@@ -35,19 +35,6 @@ proc rowcell::via2 {x y} {
     magtools::paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Paint a metal2 strap joining columns, with a via1 column on each
-proc rowcell::strap {xs y0 y1 {extend {}}} {
-    set x0 [tcl::mathfunc::min {*}$xs {*}$extend]
-    set x1 [tcl::mathfunc::max {*}$xs {*}$extend]
-    magtools::paint_rect metal2 [expr {$x0 - 0.2}] $y0 [expr {$x1 + 0.2}] $y1
-    foreach x $xs {
-        set a [expr {$x - 0.13}]
-        set b [expr {$x + 0.13}]
-        magtools::paint_rect metal1 $a $y0 $b $y1
-        magtools::paint_rect via1 $a [expr {$y0 + 0.06}] $b [expr {$y1 - 0.06}]
-    }
-}
-
 # Draw a cell from a table of groups: kind, then name kind length {d g s b} for each device,
 # with the widths taken from the widths dict under the cell's name
 proc rowcell::draw_table {cell groups widths ports labels} {
@@ -174,8 +161,8 @@ proc rowcell::draw {groups ports labels} {
             if {$outer < 0.55} {
                 error "[dict get $device name]: fingers of [expr {2 * $half}] um are too short for two straps"
             }
-            strap $first_x [expr {-$outer}] -0.15
-            strap $second_x 0.15 $outer
+            magtools::strap $first_x [expr {-$outer}] -0.15
+            magtools::strap $second_x 0.15 $outer
             set source_y [expr {(-0.15 - $outer) / 2}]
             set drain_y [expr {(0.15 + $outer) / 2}]
             via2 [lindex $first_x 0] $source_y
@@ -185,11 +172,7 @@ proc rowcell::draw {groups ports labels} {
         lappend risers [list [dict get $device d] [lindex $second_x 0] $drain_y]
 
         # Gate: join the pads and carry them over the ring's right side
-        set pads {}
-        foreach rect [dict get $device pads] {
-            lappend pads [devices::shift $device $rect]
-        }
-        lassign [magtools::bbox $pads] gx0 gy0 gx1 gy1
+        lassign [devices::gate_box $device] gx0 gy0 gx1 gy1
         lassign [devices::shift $device [dict get $device ring]] rx0 - rx1
         set gate_x [expr {$rx1 + 0.1}]
         magtools::paint_rect metal1 $gx0 $gy0 [expr {$gate_x + 0.16}] $gy1
@@ -198,8 +181,7 @@ proc rowcell::draw {groups ports labels} {
         lappend risers [list [dict get $device g] $gate_x $gate_y]
 
         # Body: the ring's left side on metal1
-        lassign [devices::shift $device [dict get $device metal left]] mx0 my0 mx1 my1
-        set body_x [expr {($mx0 + $mx1) / 2}]
+        set body_x [devices::side_x $device left]
         stack $body_x 0.0
         lappend risers [list [dict get $device b] $body_x 0.0]
     }
