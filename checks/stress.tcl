@@ -9,8 +9,30 @@ namespace eval stress {
         s b bulk_v
     }
 
-    # Kit cells that are not MOS devices, and so carry no voltage rating here
-    variable passive {^sky130_fd_pr__(res_|cap_|diode_|ind_|rf_)}
+    # Kit devices left unjudged, by kind; every other kit device is a MOS device or unknown
+    variable unjudged {
+        resistor {^sky130_fd_pr__res_}
+        mim {^sky130_fd_pr__cap_mim_}
+        vpp {^sky130_fd_pr__cap_vpp_}
+        diode {^sky130_fd_pr__(esd_rf_)?diode_ ^sky130_fd_pr__nwdiode}
+        inductor {^sky130_fd_pr__ind_ ^sky130_fd_pr__rf_test_coil}
+    }
+
+    # MOS devices, varactors and rf devices included
+    variable mos {fet|^sky130_fd_pr__cap_var}
+}
+
+# Return the kind of an unjudged kit device, or "" for any other model
+proc stress::unjudged_kind {model} {
+    variable unjudged
+    dict for {kind patterns} $unjudged {
+        foreach pattern $patterns {
+            if {[regexp $pattern $model]} {
+                return $kind
+            }
+        }
+    }
+    return ""
 }
 
 # Read the rated voltages: a dict of model -> {gate_v drain_v bulk_v}
@@ -163,7 +185,7 @@ proc stress::devices {path limits} {
 
 # Walk one level of the hierarchy, mapping local nets to flat ones
 proc stress::walk {cards prefix map cells limits foundVar {depth 0}} {
-    variable passive
+    variable mos
     upvar 1 $foundVar found
     if {$depth > 50} {
         error "the hierarchy is deeper than 50 levels at $prefix"
@@ -193,7 +215,9 @@ proc stress::walk {cards prefix map cells limits foundVar {depth 0}} {
                 error "$flat is a $cell with [llength $nodes] terminals, not 4"
             }
             lappend found [list $flat $cell {*}$nodes]
-        } elseif {$kind eq "x" && [regexp $passive $cell]} {
+        } elseif {[regexp $mos $cell]} {
+            error "$flat is a MOS device of model $cell, which the stress limits do not rate"
+        } elseif {$kind eq "x" && [unjudged_kind $cell] ne ""} {
             continue
         } else {
             error "$flat uses $cell, which is neither a subcircuit of the deck nor rated in the stress limits"

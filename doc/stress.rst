@@ -44,8 +44,16 @@ Rules
   instant the source is taken as the terminal on the body's side of the channel: the lower of
   the two for an nfet, the higher for a pfet. A pfet whose drain is pulled to ground while its
   body sits on v66 is therefore judged on \|Vdb\| against drain_v, not on \|Vsb\|.
-- A device whose model is not in the limits table fails the check, and so does any instance of
-  a subcircuit that is neither defined in the deck nor a passive kit device.
+- Every MOS device is judged, MOS varactors (``sky130_fd_pr__cap_var_*``) and rf devices
+  (``sky130_fd_pr__rf_*fet*``) included. A MOS device whose model the limits table does not
+  rate fails the check, with an error that names the instance and the model. The table rates
+  neither varactors nor rf devices, so a deck that contains one can't pass.
+- Only these kit devices are left unjudged, each kind by its own list of model prefixes:
+  resistors (``res_``), MIM capacitors (``cap_mim_``), VPP capacitors (``cap_vpp_``), diodes
+  (``diode_``, ``esd_rf_diode_``, ``nwdiode``) and inductors (``ind_``, ``rf_test_coil``).
+  SPICE R, C, L and D cards are not devices of the kit and are never judged.
+- Any other device, such as a bipolar transistor or an instance of a subcircuit that the deck
+  does not define, fails the check.
 - A missing deck, limits file or voltage file, a truncated or garbled voltage file, or a device
   terminal whose node is not in the voltage file stops the check with an error and exit
   status 1. No margin is printed then.
@@ -56,7 +64,11 @@ Tests
 tests/stress.test runs the cases of tests/cases/stress: every rating just past and just inside
 its limit for both devices, a known waveform with its exact margin and time, two devices with
 unequal margins in both orders and both listing orders, source and drain trading roles,
-hierarchy with continuation lines and a kit include, and each bad input.
+hierarchy with continuation lines and a kit include, and each bad input. The device cases are a
+varactor across 7.26 V and an rf nfet with its gate at 5.51 V, which both fail, an rf nfet
+inside 5.5 V, which fails too because it is not rated, a kit MOS device and a made-up model
+missing from the table, a bipolar device, and a MIM capacitor and resistors at 7.26 V beside an
+nfet, where only the nfet is judged.
 
 Results on hv_stack
 -------------------

@@ -73,10 +73,51 @@ test stress-hierarchy "devices inside instances get flat names and nets" -body {
     list [lsort [lmap device $devices {lindex $device 0}]] [worst hier.spice hier.raw]
 } -result {{xl.xa xl.xb xu.xa xu.xb} {2.000000 xl.xa VGB}}
 
-# Inputs that must fail
-test stress-nokit "a model missing from the table fails" -body {
+# Devices the table does not rate
+test stress-nokit "a MOS model missing from the table fails and is named" -body {
     stress::devices [file join $cases nokit.spice] [stress::read_limits $limits_path]
-} -returnCodes error -match glob -result {*nokit_nfet*neither*}
+} -returnCodes error -result {x1 is a MOS device of model nokit_nfet, which the stress limits do not rate}
+
+test stress-unrated-kit-mos "a kit MOS device missing from the table fails" -body {
+    stress::devices [file join $cases unrated_kit_mos.spice] [stress::read_limits $limits_path]
+} -returnCodes error -result {x1 is a MOS device of model sky130_fd_pr__nfet_20v0, which the stress limits do not rate}
+
+test stress-cap-var "a MOS varactor across 7.26 V fails" -body {
+    set status [catch {exec tclsh [file join $::root checks stress.tcl] \
+        [file join $cases cap_var.spice] [file join $cases cap_var.raw] $limits_path} output]
+    list $status [string match *stress_margin_v* $output] [string match *sky130_fd_pr__cap_var_lvt* $output]
+} -result {1 0 1}
+
+test stress-rf-nfet-past "an rf nfet with its gate past 5.5 V fails" -body {
+    set status [catch {exec tclsh [file join $::root checks stress.tcl] \
+        [file join $cases rf_nfet.spice] [file join $cases rf_nfet_gate_past.raw] $limits_path} output]
+    list $status [string match *stress_margin_v* $output] [string match "*x1 is a MOS device of model sky130_fd_pr__rf_nfet_g5v0d10v5_am10w3p00l0p50*" $output]
+} -result {1 0 1}
+
+test stress-rf-nfet-inside "an rf nfet fails even inside 5.5 V, because the table does not rate it" -body {
+    worst rf_nfet.spice nfet_gate_inside.raw
+} -returnCodes error -match glob -result {*sky130_fd_pr__rf_nfet_g5v0d10v5_am10w3p00l0p50, which the stress limits do not rate}
+
+# Kit devices left unjudged
+test stress-passives "MIM capacitor and resistors at 7.26 V are not judged" -body {
+    set limits [stress::read_limits $limits_path]
+    set devices [stress::devices [file join $cases passives.spice] $limits]
+    list [lmap device $devices {lindex $device 0}] [worst passives.spice passives.raw]
+} -result {x1 {1.000000 x1 VGS}}
+
+test stress-unjudged-kinds "each unjudged kind is named by its own list" -body {
+    lmap model {
+        sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__cap_mim_m3_1
+        sky130_fd_pr__cap_vpp_11p5x11p7_m1m2_noshield sky130_fd_pr__diode_pw2nd_05v5
+        sky130_fd_pr__ind_05_125 sky130_fd_pr__cap_var_lvt sky130_fd_pr__rf_nfet_01v8_b
+        sky130_fd_pr__npn_05v5_w1p00l1p00
+    } {stress::unjudged_kind $model}
+} -result {resistor mim vpp diode inductor {} {} {}}
+
+# Inputs that must fail
+test stress-unknown-device "a device that is neither MOS nor passive fails" -body {
+    stress::devices [file join $cases npn.spice] [stress::read_limits $limits_path]
+} -returnCodes error -match glob -result {x1 uses sky130_fd_pr__npn_05v5_w1p00l1p00, which is neither*}
 
 test stress-no-table "a missing limits table fails" -body {
     stress::read_limits [file join $cases no_such_table.tsv]
