@@ -12,7 +12,7 @@ proc check_case {path} {
     set folder [work_folder shifter_measure [file rootname [file tail $path]]]
     set channel [open [file join $folder deck.spice] w]
     puts $channel $text
-    puts $channel ".param t_start=1n t_width=5n f_clk=80e6 in_mid=0.9 out_mid=1.65"
+    puts $channel ".param t_start=1n t_width=5n f_clk=80e6"
     puts $channel ".tran 10p 26n 0 10p"
     puts $channel ".include $::measures"
     puts $channel ".end"

@@ -26,7 +26,7 @@ C {vsource.sym} -200 0 0 0 {name=Vin value="pulse(0 \{vdd\} \{t_start\} \{t_edge
 C {lab_pin.sym} -200 -30 0 0 {name=l14 lab=in}
 C {lab_pin.sym} -200 30 0 0 {name=l15 lab=0}
 C {code_shown.sym} -400 -450 0 0 {name=stimulus only_toplevel=true value="* Two pulses, then vdd falls at t_off with the input low and the rails up
-.param t_start=1n t_edge=0.1n t_width=5n t_off=\{t_start + 2/f_clk\} in_mid=\{vdd/2\} out_mid=\{v33/2\}
+.param t_start=1n t_edge=0.1n t_width=5n t_off=\{t_start + 2/f_clk\}
 .tran 20p \{t_off + 6n\} 0 20p
 .include ../../benches/shifter_measure.spice
 .control

@@ -26,7 +26,7 @@ C {vsource.sym} -200 0 0 0 {name=Vin value="pwl(0 0 \{t_start\} 0 \{t_start + t_
 C {lab_pin.sym} -200 -30 0 0 {name=l14 lab=in}
 C {lab_pin.sym} -200 30 0 0 {name=l15 lab=0}
 C {code_shown.sym} -400 -450 0 0 {name=stimulus only_toplevel=true value="* Two pulses, the second measured; the input then stays low for a period and from t_hold high
-.param t_start=1n t_edge=0.1n t_width=5n t_hold=\{t_start + 3/f_clk\} in_mid=\{v33/2\} out_mid=\{v33*1.5\}
+.param t_start=1n t_edge=0.1n t_width=5n t_hold=\{t_start + 3/f_clk\}
 .tran 20p \{t_hold + 10n\} 0 20p
 .control
 * Steady currents from v66 at the operating point: xdut with its input low, xhigh with it high
