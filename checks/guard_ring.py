@@ -10,6 +10,7 @@ import klayout.db as db
 FIGURE = "guard_ring_gaps"
 RING_NET = "vss"
 DOMAIN_NET = "v66"
+NO_NETS = "none"
 
 LAYERS = {
     "dnwell": (64, 18),
@@ -45,6 +46,45 @@ class CheckError(Exception):
 
 def report(message):
     print(f"guard_ring: {message}", flush=True)
+
+
+# Read the 6.6 V domain's nets of one cell from the domains table
+def read_domain(path, cell):
+    try:
+        with open(path, encoding="ascii") as channel:
+            lines = channel.read().splitlines()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise CheckError(f"cannot read domains table {path}: {problem}")
+
+    header = None
+    found = None
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split("\t")
+        if header is None:
+            header = fields
+            if header != ["cell", "d66_nets"]:
+                raise CheckError(f"{path}: the header is not cell, d66_nets")
+            continue
+        if len(fields) != 2 or not fields[0].strip() or not fields[1].strip():
+            raise CheckError(f"{path}:{number}: a row needs a cell and its nets: {line}")
+        if fields[0].strip().lower() != cell.lower():
+            continue
+        if found is not None:
+            raise CheckError(f"{path}: {cell} has two rows")
+        nets = fields[1].split()
+        if nets == [NO_NETS]:
+            found = []
+        elif NO_NETS in nets:
+            raise CheckError(f"{path}:{number}: '{NO_NETS}' stands alone")
+        else:
+            found = [net.lower() for net in nets]
+    if header is None:
+        raise CheckError(f"{path} has no header")
+    if found is None:
+        raise CheckError(f"{path} has no row for {cell}")
+    return found
 
 
 # Read the ports of one subcircuit
@@ -166,13 +206,23 @@ def describe(box, dbu):
 
 def main():
     parser = argparse.ArgumentParser(
-        description=f"Count {DOMAIN_NET} wells not enclosed by a closed p+ tap ring on {RING_NET}")
+        description=f"Count 6.6 V wells not enclosed by a closed p+ tap ring on {RING_NET}")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--domains", required=True,
+                        help="table of each cell's 6.6 V nets (data/domains.tsv)")
     parser.add_argument("--netlist")
     parser.add_argument("--expect-none", action="store_true",
-                        help=f"the cell must have no well on {DOMAIN_NET}")
+                        help="the cell must have no 6.6 V well")
     options = parser.parse_args()
+
+    # Read the cell's 6.6 V nets
+    domain = read_domain(options.domains, options.cell)
+    report(f"6.6 V nets of {options.cell}: {' '.join(domain) if domain else NO_NETS}")
+    if options.expect_none and domain:
+        raise CheckError(f"{options.domains} gives {options.cell} 6.6 V nets, but it must have none")
+    if not options.expect_none and DOMAIN_NET not in domain:
+        raise CheckError(f"{options.domains} does not list {DOMAIN_NET} for {options.cell}")
 
     # Check the labels against the netlist ports
     needed = [RING_NET] if options.expect_none else [RING_NET, DOMAIN_NET]
@@ -200,20 +250,36 @@ def main():
     if not domain_nets and not options.expect_none:
         raise CheckError(f"no net is labelled {DOMAIN_NET} in {top.name}")
 
-    # Merge the 6.6 V wells: every deep n-well, whatever its net, and the n-wells on v66
+    # Sort the n-wells by net: a well on a net without a label has no known domain
+    high_nets = []
+    for net in circuit.each_net():
+        wells_of_net = net_shapes(extractor, [net], layers["nwell"])
+        if wells_of_net.is_empty():
+            continue
+        names = [name.strip().lower() for name in net.name.split(",") if name.strip()] if net.name else []
+        if not names:
+            box = wells_of_net.bbox()
+            raise CheckError(f"an n-well at {describe(box, layout.dbu)} is on a net without a label, "
+                             f"so its domain is unknown")
+        high = any(name in domain for name in names)
+        if high:
+            high_nets.append(net)
+        report(f"n-well net {','.join(names)}: {'6.6 V' if high else 'low voltage'}")
+
+    # Merge the 6.6 V wells: every deep n-well, whatever its net, and the n-wells on 6.6 V nets
     dnwells = db.Region(top.begin_shapes_rec(layout.layer(db.LayerInfo(*LAYERS["dnwell"]))))
-    nwells = net_shapes(extractor, domain_nets, layers["nwell"])
+    nwells = net_shapes(extractor, high_nets, layers["nwell"])
     wells = (dnwells + nwells).merged()
-    report(f"{DOMAIN_NET}: {dnwells.count()} deep n-well and {nwells.count()} n-well shapes, "
+    report(f"6.6 V domain: {dnwells.count()} deep n-well and {nwells.count()} n-well shapes, "
            f"{wells.count()} merged wells")
 
     if options.expect_none:
         if not wells.is_empty():
-            raise CheckError(f"{top.name} must have no {DOMAIN_NET} well but has {wells.count()}")
+            raise CheckError(f"{top.name} must have no 6.6 V well but has {wells.count()}")
         print(f"{FIGURE} = 0", flush=True)
         return
     if wells.is_empty():
-        raise CheckError(f"no deep n-well or n-well on {DOMAIN_NET} in {top.name} "
+        raise CheckError(f"no deep n-well or n-well on a 6.6 V net in {top.name} "
                          f"(use --expect-none for a cell without a 6.6 V domain)")
 
     # Find the holes of the ring

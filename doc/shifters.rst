@@ -78,8 +78,13 @@ the input low and the rails up. The ls_6v6 bench drives two pulses into the gate
 then holds the input low for a period and high. The steady v66 currents come from the operating
 point, of the main instance with its input low and of a second instance with its input tied
 high.
-Delays run from the input's midpoint to the output's midpoint on the second pulse. Both benches
-run the stress check as their post script.
+Delays are taken on the second pulse. Each one runs from the input's midpoint to the output's
+midpoint, and each midpoint lies halfway between that signal's own levels across the edge, read
+in the same run just before the pulse, before its falling edge and before the next pulse. No
+threshold is a fixed fraction of a supply, so a shifter whose levels sit inside its rails is
+timed at its real midpoint. A signal whose levels lie less than 1 V apart has no second level,
+and the bench then prints an error and no delay. Both benches run the stress check as their
+post script.
 
 The chain bench drives the window pulse through ls_3v3 into gn, and the charge pulse, from the
 same clock edge, through ls_3v3 and ls_6v6 into gp, with hv_stack and c_spad plus c_pad as
@@ -141,8 +146,11 @@ metal3 to one metal2 track per net above the row. DRC and LVS are clean in the s
 cell   width um   height um  area um2
 ====== ========== ========== =========
 ls_3v3 43.7       14.1       618
-ls_6v6 133.0      23.9       3211
+ls_6v6 135.2      23.9       3264
 ====== ========== ========== =========
 
-ls_6v6 is over its 2500 um2 allocation in the area budget, mostly because of the two 16 um long
-nfets that set the cascode gates' low level and the separate n-wells of d1 and d2.
+The n-wells of d1 and d2 sit on q1 and q2, which rise to v66, so they have a p+ ring on vss of
+their own beside the deep n-well's ring. That ring adds 2.2 um to the width of ls_6v6 (signoff
+run of the guard ring mend, before which the cell was 133.0 um wide and 3211 um2). ls_6v6 is
+over its 2500 um2 allocation in the area budget, mostly because of the two 16 um long nfets that
+set the cascode gates' low level and the separate n-wells of d1 and d2.

@@ -70,6 +70,28 @@ proc domain::enclose {devices} {
     return [list [list $nx0 $ny0 $nx1 $ny1] [list $px0 $py0 $px1 $py1]]
 }
 
+# Enclose placed devices in a p+ ring on vss alone, 0.5 um outside their wells.
+# Returns the ring's inner edge as {x0 y0 x1 y1}.
+proc domain::guard {devices} {
+    variable ring_gap
+    set wells {}
+    foreach device $devices {
+        lappend wells [devices::shift $device [dict get $device well]]
+    }
+    lassign [magtools::bbox $wells] x0 y0 x1 y1
+    set inner [list [expr {$x0 - $ring_gap}] [expr {$y0 - $ring_gap}] \
+        [expr {$x1 + $ring_gap}] [expr {$y1 + $ring_gap}]]
+    tap_ring mvpsd mvpsc {*}$inner
+    return $inner
+}
+
+# Return the distance from a well's edge to the outer edge of a p+ ring drawn by guard
+proc domain::guard_margin {} {
+    variable ring_gap
+    variable ring_width
+    return [expr {$ring_gap + $ring_width}]
+}
+
 # Return the distance from the devices' outline to the outer edge of the p+ ring
 proc domain::margin {} {
     variable nwell_out

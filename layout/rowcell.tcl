@@ -69,7 +69,8 @@ proc rowcell::free_x {risers x0 x1} {
 }
 
 # Draw a cell from its device list.
-# groups is a list of {kind devices}, kind one of substrate, nwell, own, domain.
+# groups is a list of {kind devices}, kind one of substrate, nwell, own, domain. Wells of the
+# own group can rise above v33, so the group gets a p+ ring on vss of its own.
 # Each device is a dict: name, kind (nfet or pfet), w, l, and nets d g s b.
 # ports lists the port nets in order; labels lists inner nets to label.
 proc rowcell::draw {groups ports labels} {
@@ -88,6 +89,7 @@ proc rowcell::draw {groups ports labels} {
     set previous ""
     set domain_devices {}
     set rings {}
+    set guards {}
     foreach group $groups {
         lassign $group kind devices
         if {$previous ne ""} {
@@ -95,6 +97,9 @@ proc rowcell::draw {groups ports labels} {
         }
         if {$kind eq "domain"} {
             set x [expr {$x + [domain::margin]}]
+        }
+        if {$kind eq "own"} {
+            set x [expr {$x + [domain::guard_margin]}]
         }
         set first 1
         set last_kind ""
@@ -125,6 +130,12 @@ proc rowcell::draw {groups ports labels} {
         if {$kind eq "domain"} {
             set rings [domain::enclose $domain_devices]
             set x [expr {$x + [domain::margin]}]
+        }
+
+        # Ring the own wells on vss
+        if {$kind eq "own"} {
+            lappend guards [domain::guard [lrange $placed end-[expr {[llength $devices] - 1}] end]]
+            set x [expr {$x + [domain::guard_margin]}]
         }
 
         # Merge the n-wells of a shared well into one
@@ -202,6 +213,17 @@ proc rowcell::draw {groups ports labels} {
             lappend risers [list $net $x $y]
         }
         set top [expr {max($top, $py1 + $domain::ring_width)}]
+    }
+
+    # Ring risers of the own groups
+    foreach guard $guards {
+        lassign $guard gx0 gy0 gx1 gy1
+        set half [expr {$domain::ring_width / 2}]
+        set y [expr {$gy1 + $half}]
+        set x [free_x $risers [expr {$gx0 + 0.3}] [expr {$gx1 - 0.3}]]
+        stack $x $y
+        lappend risers [list vss $x $y]
+        set top [expr {max($top, $gy1 + $domain::ring_width)}]
     }
 
     # One metal2 track per net above the row, in order of first use

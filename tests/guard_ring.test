@@ -25,8 +25,12 @@ proc netlist {gds text} {
     return $path
 }
 
-# Run the check and return its output, or the failure and its last line
+# Run the check and return its output, or the failure and its last line.
+# The test layouts' own domains table is used unless the case names one.
 proc check {args} {
+    if {"--domains" ni $args} {
+        lappend args --domains [file join $::cases domains.tsv]
+    }
     set failed [catch {exec $::python $::script {*}$args 2>@1} output]
     regsub {\n?child process exited abnormally$} $output "" output
     foreach line [split $output "\n"] {
@@ -79,6 +83,52 @@ test guard_ring-loose-deep-well "a deep n-well on no net outside the ring gives 
     gaps --gds [draw loose_deep_well loose_deep_well] --cell ring_top
 } -result 1
 
+# Wells on 6.6 V nets other than v66
+test guard_ring-d66-outside "an n-well on the 6.6 V net q1 outside the ring gives 1" -body {
+    check --gds [draw d66_outside d66_well_outside] --cell ring_top
+} -match glob -result "*guard_ring_gaps = 1\nunenclosed well: (-9.000, 4.000) to (-5.000, 8.000) um"
+
+test guard_ring-d66-inside "the same q1 n-well inside the ring gives 0" -body {
+    gaps --gds [draw d66_inside d66_well_inside] --cell ring_top
+} -result 0
+
+test guard_ring-d66-not-listed "the q1 n-well outside the ring counts only while q1 is a 6.6 V net" -body {
+    set table [file join [work_folder guard_ring d66_not_listed] domains.tsv]
+    set channel [open $table w]
+    puts $channel "cell\td66_nets\nring_top\tv66"
+    close $channel
+    gaps --gds [draw d66_not_listed_gds d66_well_outside] --cell ring_top --domains $table
+} -result 0
+
+test guard_ring-low-outside "an n-well on v33 outside the ring is not counted" -body {
+    gaps --gds [draw low_outside low_well_outside] --cell ring_top
+} -result 0
+
+test guard_ring-unlabelled-well "an n-well on a net without a label fails" -body {
+    gaps --gds [draw unlabelled unlabelled_well] --cell ring_top
+} -result {failed: guard_ring: error: an n-well at (-9.000, 4.000) to (-5.000, 8.000) um is on a net without a label, so its domain is unknown}
+
+# Domains table
+test guard_ring-domains-missing "a missing domains table fails" -body {
+    gaps --gds [draw domains_missing closed_ring] --cell ring_top --domains [file join $::cases no_such.tsv]
+} -match glob -result {failed: guard_ring: error: cannot read domains table *}
+
+test guard_ring-domains-no-row "a domains table without the cell fails" -body {
+    gaps --gds [draw domains_no_row closed_ring] --cell ring_top --domains [file join $::cases domains_no_row.tsv]
+} -match glob -result {failed: guard_ring: error: * has no row for ring_top}
+
+test guard_ring-domains-header "a domains table with other columns fails" -body {
+    gaps --gds [draw domains_header closed_ring] --cell ring_top --domains [file join $::cases domains_bad_header.tsv]
+} -match glob -result {failed: guard_ring: error: * the header is not cell, d66_nets}
+
+test guard_ring-domains-none-mixed "none beside a net fails" -body {
+    gaps --gds [draw domains_mixed closed_ring] --cell ring_top --domains [file join $::cases domains_none_mixed.tsv]
+} -match glob -result {failed: guard_ring: error: *'none' stands alone}
+
+test guard_ring-domains-no-v66 "a cell with a domain but no v66 in the table fails" -body {
+    gaps --gds [draw domains_no_v66 closed_ring] --cell ring_top --domains [file join $::cases domains_none.tsv]
+} -match glob -result {failed: guard_ring: error: * does not list v66 for ring_top}
+
 # Inputs it cannot judge
 test guard_ring-no-gds "a missing GDS fails" -body {
     gaps --gds [file join [work_folder guard_ring no_gds] missing.gds] --cell ring_top
@@ -93,7 +143,12 @@ test guard_ring-garbled-gds "a garbled GDS fails" -body {
 } -match glob -result {failed: guard_ring: error: cannot read GDS *}
 
 test guard_ring-no-cell "a cell missing from the GDS fails" -body {
-    gaps --gds [draw no_cell closed_ring] --cell no_such_cell
+    set gds [draw no_cell closed_ring]
+    set table [file join [file dirname $gds] domains.tsv]
+    set channel [open $table w]
+    puts $channel "cell\td66_nets\nno_such_cell\tv66"
+    close $channel
+    gaps --gds $gds --cell no_such_cell --domains $table
 } -match glob -result {failed: guard_ring: error: no cell no_such_cell in *}
 
 test guard_ring-no-tap "a layout without tap fails" -body {
@@ -106,12 +161,18 @@ test guard_ring-no-v66 "a layout without a v66 label fails" -body {
 
 # Cells with no 6.6 V domain
 test guard_ring-expect-none "a cell without a v66 well gives 0" -body {
-    gaps --gds [draw expect_none no_domain] --cell ring_top --expect-none
+    gaps --gds [draw expect_none no_domain] --cell ring_top --expect-none \
+        --domains [file join $::cases domains_none.tsv]
 } -result 0
 
 test guard_ring-expect-none-domain "a cell with a v66 well fails" -body {
-    gaps --gds [draw expect_none_domain closed_ring] --cell ring_top --expect-none
-} -result {failed: guard_ring: error: ring_top must have no v66 well but has 1}
+    gaps --gds [draw expect_none_domain closed_ring] --cell ring_top --expect-none \
+        --domains [file join $::cases domains_none.tsv]
+} -result {failed: guard_ring: error: ring_top must have no 6.6 V well but has 1}
+
+test guard_ring-expect-none-listed "a cell that must have no domain but has 6.6 V nets in the table fails" -body {
+    gaps --gds [draw expect_none_listed no_domain] --cell ring_top --expect-none
+} -match glob -result {failed: guard_ring: error: * gives ring_top 6.6 V nets, but it must have none}
 
 # Netlist ports
 test guard_ring-netlist-no-vss "a subckt without port vss fails" -body {
@@ -129,11 +190,36 @@ test guard_ring-netlist-missing "a missing netlist fails" -body {
     gaps --gds $gds --cell ring_top --netlist [file join [file dirname $gds] missing.spice]
 } -match glob -result {failed: guard_ring: error: cannot read netlist *}
 
-# Real layout
-test guard_ring-hv-stack "hv_stack has its 6.6 V domain inside the vss ring" -body {
-    exec make -C $::root build/gds/hv_stack.gds build/netlist/hv_stack.spice 2>@1
-    gaps --gds [file join $::root build gds hv_stack.gds] --cell hv_stack \
-        --netlist [file join $::root build netlist hv_stack.spice]
-} -result 0
+# Real layouts
+foreach cell {hv_stack ls_6v6 clamp} {
+    test guard_ring-$cell "$cell has its 6.6 V wells inside the vss ring" -body {
+        exec make -C $::root build/gds/$cell.gds build/netlist/$cell.spice 2>@1
+        gaps --gds [file join $::root build gds $cell.gds] --cell $cell \
+            --netlist [file join $::root build netlist $cell.spice] \
+            --domains [file join $::root data domains.tsv]
+    } -result 0
+}
+
+# Domains table against the schematics
+test guard_ring-domains-nets "every 6.6 V net in the domains table is a net of its cell's schematic" -body {
+    set channel [open [file join $::root data domains.tsv]]
+    set rows [split [read $channel] "\n"]
+    close $channel
+    set unknown {}
+    foreach row [lrange [lsearch -all -inline -not -regexp $rows {^\s*(#|$)}] 1 end] {
+        lassign [split $row "\t"] cell nets
+        if {$nets eq "none"} continue
+        exec make -C $::root build/netlist/$cell.spice 2>@1
+        set channel [open [file join $::root build netlist $cell.spice]]
+        set text [string tolower [read $channel]]
+        close $channel
+        foreach net $nets {
+            if {![regexp "\[\\s=\]${net}(\\s|\$)" $text]} {
+                lappend unknown $cell:$net
+            }
+        }
+    }
+    set unknown
+} -result {}
 
 cleanupTests
