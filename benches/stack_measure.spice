@@ -4,7 +4,8 @@
 * run from 20 to 80 % between those levels, least of the four cycles. An edge that
 * never reaches a threshold counts as a slew of 0. A level that can't be read stops
 * the figures and prints an error instead. cath_high_v is the last cycle's high level, for
-* the stack model.
+* the stack model. rise_low_v, rise_high_v, fall_high_v and fall_low_v are the levels of the
+* cycle that gave each least slew, for the slew hand check.
 .csparam m_start={t_start}
 .csparam m_period={1/f_clk}
 .csparam m_window={t_window}
@@ -15,6 +16,10 @@ let failures = 0
 let swing_v = 1e9
 let slew_rise_vns = 1e9
 let slew_fall_vns = 1e9
+let rise_low_v = 0
+let rise_high_v = 0
+let fall_high_v = 0
+let fall_low_v = 0
 let cycle = 0
 
 * level before the first cycle
@@ -60,6 +65,8 @@ repeat 4
   end
   if slew < slew_rise_vns
     let slew_rise_vns = slew
+    let rise_low_v = v_lo
+    let rise_high_v = v_hi
   end
 
   * falling edge after the quench starts
@@ -76,6 +83,8 @@ repeat 4
   end
   if slew < slew_fall_vns
     let slew_fall_vns = slew
+    let fall_high_v = v_hi
+    let fall_low_v = v_next
   end
 
   let v_lo = v_next
@@ -91,5 +100,9 @@ else
   print slew_rise_vns
   print slew_fall_vns
   print cath_high_v
+  print rise_low_v
+  print rise_high_v
+  print fall_high_v
+  print fall_low_v
 end
 .endc

@@ -74,20 +74,30 @@ proc vinstack::model::cath_high {root corner widths edge} {
     return [dict create v_high [expr {$v66 + $kick}] kick $kick node_ff [expr {$node / $fF}]]
 }
 
-# Compare the predicted kick with a stack bench log, and print the model error
-proc vinstack::model::kick_error {root corner log} {
+# Return the named figures of a bench log as a dict; each must be a number
+proc vinstack::model::bench_figures {log names} {
     if {![file exists $log]} {
         error "no bench log $log"
     }
     set channel [open $log]
     set text [read $channel]
     close $channel
-    foreach name {cath_high_v gate_edge_ns} {
-        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text -> value($name)]
-                || ![string is double -strict $value($name)]} {
+
+    # Take finite numbers only; string is double also passes nan and inf
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]
+                || ![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "$log prints no number for $name"
         }
+        dict set figures $name $value
     }
+    return $figures
+}
+
+# Compare the predicted kick with a stack bench log, and print the model error
+proc vinstack::model::kick_error {root corner log} {
+    array set value [bench_figures $log {cath_high_v gate_edge_ns}]
     source [file join $root data widths.tcl]
     set prediction [cath_high $root $corner [dict get $widths hv_stack] [expr {$value(gate_edge_ns) * 1e-9}]]
     set v66 [vinstack::corners::value $corner v66]
