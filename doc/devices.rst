@@ -55,9 +55,8 @@ ff_cold  nfet   1.60          455         1.12        1.74       0.332      0.87
 ff_cold  pfet   5.12          238         0.97        1.62       0.224      1.02
 ======== ====== ============= =========== =========== ========== ========== =========
 
-At tt the tables agree with the Ron x W of 2.2 and 6.9 kohm um that the stack's hand
-calculation used. At ss_hot they are taken at v33 = 2.97 V, where the hand calculation's
-correction from 3.3 V gave 3.45 and 10.5 kohm um.
+The stack's slew hand check does not use Ron x W, because the switches spend most of an edge
+in saturation. It takes their currents from dc runs (Slew hand check, below).
 
 Hand checks
 -----------
@@ -113,3 +112,20 @@ ff_cold  7.26 V   7.3982 V       7.3939 V         -3.1 %
 Overlap coupling alone (the first estimate in the hv_stack datasheet) predicts kicks 26 to 33 %
 below the bench, so the channel charge that reaches the drain during a 0.2 ns edge can't be
 left out.
+
+Slew hand check
+---------------
+
+The second model figure is the slew of each edge of cath. The stack bench's post script runs::
+
+    tclsh sizer/vinstack slew-check -corner C -log LOG
+
+which reads the bench's slews and the levels of the cycles that gave them, runs the pair that
+conducts on each edge (N1 over N0, P0 over P1) in a dc operating point at the 20, 50 and 80 %
+levels, and integrates C dV / I with C from the tables. The method and its figures are in the
+hv_stack datasheet (Width calculation). The command prints slew_fall_hand_vns and
+slew_rise_hand_vns, and the errors against the bench, slew_fall_hand_error_pct and
+slew_rise_hand_error_pct, which the project rows stack_slew_model and stack_slew_rise_model hold
+within 25 % at every corner. The dc decks run in their own folder under build/vinstack/slew, one
+for each log. A missing log, a figure that is missing or not a number, a bench slew of 0 or a
+failed ngspice run stops the command with exit status 1 before it prints any figure.

@@ -122,6 +122,9 @@ proc vinstack::slew::edge_time {low high currents load {inner {}}} {
             error "the $name of the edge is not a number: $value"
         }
     }
+    if {!($load > 0)} {
+        error "a load of $load F takes no time to move"
+    }
     if {!($high > $low)} {
         error "the high level $high V is not above the low level $low V"
     }
@@ -173,6 +176,27 @@ proc vinstack::slew::error_pct {hand bench} {
     return [expr {100.0 * ($hand - $bench) / $bench}]
 }
 
+# Return the low and high levels of one edge from the bench figures, and the inner node that
+# follows cath over part of it
+proc vinstack::slew::edge_setup {edge bench nodes} {
+    switch -- $edge {
+        fall {
+            set low [dict get $bench fall_low_v]
+            set high [dict get $bench fall_high_v]
+            set inner [list [list [dict get $nodes pm] [dict get $nodes pm_floor] $high]]
+        }
+        rise {
+            set low [dict get $bench rise_low_v]
+            set high [dict get $bench rise_high_v]
+            set inner [list [list [dict get $nodes nm] $low [dict get $nodes nm_ceiling]]]
+        }
+        default {
+            error "no edge $edge; the edges are fall and rise"
+        }
+    }
+    return [list $low $high $inner]
+}
+
 # Compare the hand slews of both edges with a stack bench log, and print the figures
 proc vinstack::slew::check {root corner log} {
     variable figures
@@ -186,20 +210,13 @@ proc vinstack::slew::check {root corner log} {
     set tag [string tolower [string range [md5::md5 -hex [file normalize $log]] 0 11]]
     set folder [file join $root build vinstack slew $corner-$tag]
 
+    # Work out both edges before printing, so that a failure leaves no figure
     set lines {}
     set result [dict create]
-    foreach edge {fall rise} {
-        if {$edge eq "fall"} {
-            set low [dict get $bench fall_low_v]
-            set high [dict get $bench fall_high_v]
-            set inner [list [list [dict get $nodes pm] [dict get $nodes pm_floor] $high]]
-            set words [list "pull-down" pm above [dict get $nodes pm_floor]]
-        } else {
-            set low [dict get $bench rise_low_v]
-            set high [dict get $bench rise_high_v]
-            set inner [list [list [dict get $nodes nm] $low [dict get $nodes nm_ceiling]]]
-            set words [list "pull-up" nm below [dict get $nodes nm_ceiling]]
-        }
+    foreach edge {fall rise} words [list \
+            [list pull-down pm above [dict get $nodes pm_floor]] \
+            [list pull-up nm below [dict get $nodes nm_ceiling]]] {
+        lassign [edge_setup $edge $bench $nodes] low high inner
         set levels [points $low $high]
         set currents [currents $folder $corner $edge $stack $levels]
         set hand [edge_time $low $high $currents [dict get $nodes cath] $inner]
@@ -207,6 +224,7 @@ proc vinstack::slew::check {root corner log} {
         set error [error_pct $slew [dict get $bench slew_${edge}_vns]]
         dict set result $edge [dict merge $hand [dict create error_pct $error currents $currents]]
 
+        # Report the currents, the capacitances and the figures
         lassign $words path inner_name side bound
         lappend lines [format "slew-check: %s %s, %s" $edge $path [join [lmap level $levels current $currents {
             format "%.3f mA at %.3f V" [expr {$current * 1e3}] $level
@@ -218,7 +236,6 @@ proc vinstack::slew::check {root corner log} {
         lappend lines [format "slew_%s_hand_error_pct = %.3f" $edge $error]
     }
 
-    # Print only once both edges are worked out, so that a failure leaves no figure
     puts [join $lines "\n"]
     return $result
 }

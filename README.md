@@ -49,8 +49,12 @@ missing or not a number, stops the sizer with an error that names the deck.
 
     tclsh sizer/vinstack kick-error -corner C -log LOG
 
-compares the stack model's prediction of cath's high level with a stack bench log. The stack
-bench runs it as its post script.
+compares the stack model's prediction of cath's high level with a stack bench log.
+
+    tclsh sizer/vinstack slew-check -corner C -log LOG
+
+compares a hand estimate of both slews of cath, from dc runs of the switch pairs, with the same
+log. The stack bench runs both as its post script.
 
 ## Sign-off
 
