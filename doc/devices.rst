@@ -55,8 +55,9 @@ ff_cold  nfet   1.60          455         1.12        1.74       0.332      0.87
 ff_cold  pfet   5.12          238         0.97        1.62       0.224      1.02
 ======== ====== ============= =========== =========== ========== ========== =========
 
-The stack's slew hand check does not use Ron x W, because the switches spend most of an edge
-in saturation. It takes their currents from dc runs (Slew hand check, below).
+The stack's slew hand check does not use Ron x W, because each cascoded pair carries a nearly
+constant current over most of an edge instead of acting as a resistor. It takes the currents
+from dc runs (Slew hand check, below).
 
 Hand checks
 -----------

@@ -46,47 +46,68 @@ P0     pfet   27        6       v66
 Width calculation
 -----------------
 
-The widths are set by the slew rows at ss_hot, where v33 is 2.97 V and the rail 5.94 V. The
-20 to 80 % span is then 3.56 V, which must pass in 0.713 ns at 5 V/ns.
+The widths are set by the slew rows at ss_hot, where v33 is 2.97 V and the rail 5.94 V. Each
+edge must pass from 20 to 80 % of the swing at 5 V/ns or more.
 
-The load is c_spad plus c_pad (175 fF) and an estimated 25 fF of drain junction and wiring on
-cath, so C = 200 fF.
+Each edge is estimated from the current of the pair that conducts and the charge it must move.
+On a fall, N1 over N0 discharges cath with gn at v33. On a rise, P0 over P1 charges it with gp at
+v33. The bench's gate edges end before cath reaches its first threshold at every corner, so both
+gates are taken as fully on. The sizer runs each pair alone in a dc operating point, with the
+drawn widths and fingers, at the 20, 50 and 80 % levels of the bench's own swing, and integrates
+C dV / I over the span by Simpson's rule::
 
-Ron x W was measured at \|Vgs\| = 3.3 V and small Vds:
+    t = C (V80 - V20) / 6 x (1 / I20 + 4 / I50 + 1 / I80)
+    slew = 0.6 (Vhigh - Vlow) / t
 
-====== ============== ================
-device tt, 27 C       ss, 125 C
-====== ============== ================
-nfet   2.2 kohm um    3.0 kohm um
-pfet   6.9 kohm um    9.1 kohm um
-====== ============== ================
+The slew is defined exactly as the bench defines it. Three points stay within 2 % of a 25-point
+integral of the same currents at every corner (the slew-simpson tests).
 
-At ss_hot every device is driven with \|Vgs\| = v33 = 2.97 V, not 3.3 V. With a threshold of
-about 0.8 V the overdrive drops from 2.5 V to 2.17 V, so Ron x W rises by 1.15 to 3.45 kohm um
-(nfet) and 10.5 kohm um (pfet).
+C on cath is c_spad plus c_pad (175 fF), the drain junctions of N1 and P1 and their overlaps, all
+from the device tables. The junctions are taken at v33 of reverse bias, which is near the middle
+of either edge. Each edge also drags one inner node along while the cascode in front of it
+conducts, and that charge passes through the same pair:
 
-The switch does not discharge like a resistor. Above Vds = Vov it is saturated and carries
-Vov / (2 Ron), the square-law current that goes with the small-signal Ron. Integrating
-C dV / I from 80 % to 20 % of 5.94 V with Vov = 2.17 V gives::
+- On a fall, pm follows cath down through P1 until it is one threshold above v33. Its
+  capacitance (P0's drain junction and overlap, P1's source junction, overlap and channel) is
+  counted from the 80 % level down to v33 plus P1's threshold from the table. At ss_hot that is
+  44 fF over 1.09 V. In the waveforms of the run below, pm falls by 1.01 V over the same span.
+- On a rise, nm follows cath up through N1 until it is one threshold below v33. Its capacitance
+  (N0's drain junction and overlap, N1's source overlap and channel) is counted from the 20 %
+  level up to v33 minus N1's threshold, 14 fF over 0.99 V at ss_hot. N1's body is nm, so that
+  threshold carries no body effect.
 
-    t(20-80) = C Ron [ 2 (4.75 - 2.17) / 2.17 + ln 2 - ln(1.19 / (2.17 - 0.59)) ]
-             = 3.36 C Ron
+Over the inner node's part of the span the current is interpolated between the points and
+integrated by the trapezoid rule. The dc currents replace an estimate from Ron x W, which matched
+the bench only because two errors cancelled (design review C12).
 
-against ln 4 = 1.39 C Ron for a resistor. Two equal devices in series are treated as one with
-twice the Ron, which ignores the cascode's loss of overdrive to the drop across N0 or P0::
+The figures below come from the stack bench's post script in the sign-off run of commit 86b0271
+(Results, below). The inner node is pm on a fall and nm on a rise, and t is the load's share plus
+the inner node's.
 
-    R(stack) <= 0.713 ns / (3.36 x 200 fF) = 1.06 kohm
-    W(nfet)  >= 2 x 3.45 kohm um / 1.06 kohm = 6.5 um
-    W(pfet)  >= 2 x 10.5 kohm um / 1.06 kohm = 19.7 um
+======== ===== =================== ======== ======== ========= ======== ======== ========
+corner   edge  I at 20, 50, 80 %   C cath   inner    t         hand     bench    error
+               mA                  fF       fF       ps        V/ns     V/ns
+======== ===== =================== ======== ======== ========= ======== ======== ========
+tt       fall  1.828, 2.096, 2.174 188.5    45.1     394.4     10.25    9.99     +2.6 %
+tt       rise  2.409, 2.189, 1.657 188.5    13.2     367.6     10.99    10.52    +4.5 %
+ss_hot   fall  1.086, 1.305, 1.357 189.4    44.1     578.1     6.29     6.17     +2.0 %
+ss_hot   rise  1.481, 1.390, 1.041 189.4    14.2     527.7     6.89     6.63     +3.9 %
+ff_cold  fall  2.692, 2.962, 3.110 188.1    42.7     302.1     14.69    14.20    +3.5 %
+ff_cold  rise  4.180, 3.342, 2.544 188.1    12.8     258.8     17.15    16.24    +5.6 %
+======== ===== =================== ======== ======== ========= ======== ======== ========
 
-The drawn widths are about 1.4 times these minimums, rounded to whole 4.5 um fingers: 9 um for
-the nfets and 27 um for the pfets. The margin covers the wiring that extraction adds, the real
-gate drivers and mismatch.
+The estimate runs 2 to 6 % fast. It leaves out the wiring on cath, about 8 fF in the extracted
+netlist of the same run, and on a rise the charge that P0 spends lifting pm (0.21 V at ss_hot),
+which never reaches cath. The rows stack_slew_model (fall) and stack_slew_rise_model hold the error
+within 25 % at every corner. With the dc currents halved or doubled the fall error at ss_hot
+becomes -49 % or +104 % (tests slew-currents-halved and slew-currents-doubled), so the check
+catches a factor of 2 in either direction on its own.
 
-The same estimate, checked against the extracted stack bench at ss_hot, gives 6.9 V/ns for both
-edges, and the bench gives 6.63 V/ns rising and 6.17 V/ns falling (sign-off run below). At tt the
-estimate (Vov 2.6 V, k = 3.14) gives about 12.5 V/ns against 10.5 and 10.0 V/ns simulated, so
-the hand calculation runs 4 to 30 % optimistic.
+At ss_hot the estimate reaches 5 V/ns with N0 and N1 at 7.2 um, and with P0 and P1 at 19.3 um,
+each pair with the other devices as drawn (tests slew-least-width-fall and slew-least-width-rise).
+The drawn widths, whole 4.5 um fingers, are 1.25 times these for the nfets (9 um) and 1.4 times
+for the pfets (27 um). The margin covers the few percent by which the estimate runs fast, the
+real gate drivers and mismatch, so the drawn widths stand.
 
 Swing at ss_hot
 ---------------
@@ -143,32 +164,39 @@ swing_v        cath just before the quench minus cath just before the next cycle
 slew_rise_vns  20 to 80 % of that cycle's levels, rising, least of the four cycles
 slew_fall_vns  80 to 20 %, falling, least of the four cycles
 cath_high_v    cath just before the last quench, for the stack model
+rise_low_v     low level of the cycle that gave slew_rise_vns, for the slew hand check
+rise_high_v    high level of that cycle
+fall_high_v    high level of the cycle that gave slew_fall_vns, for the slew hand check
+fall_low_v     low level of that cycle
 gate_edge_ns   edge time of the bench's gate drive, for the stack model
 ============== =====================================================================
 
 An edge that never reaches a threshold gives a slew of 0. A level that can't be read prints an
 error and no figures.
 
-The bench writes every node voltage to stress.raw, and its post script prints two more figures:
-stress_margin_v from the stress check (doc/stress.rst) and kick_error_pct, the error of the
-sizer's predicted rise of cath above v66 (doc/devices.rst).
+The bench writes every node voltage to stress.raw, and its post script prints more figures:
+stress_margin_v from the stress check (doc/stress.rst), kick_error_pct, the error of the sizer's
+predicted rise of cath above v66 (doc/devices.rst), and slew_fall_hand_error_pct and
+slew_rise_hand_error_pct, the errors of the slew hand check above.
 
 Results
 -------
 
-Run: ``signoff run signoff/gate_channel.toml`` on a clean clone of commit 943803e, under
-``taskset -c 0,1``, on the extracted layout with capacitance only. Rows with 30 samples run with
-mismatch at tt; the corner rows run each corner once.
+Run: ``signoff run signoff/gate_channel.toml`` in an unmodified working tree of commit 86b0271,
+under ``taskset -c 0,1,2``, on the extracted layout with capacitance only. Rows with 30 samples
+run with mismatch at tt; the corner rows run each corner once.
 
-================= ======== ======== ======== ======================= ============
-figure            tt       ss_hot   ff_cold  tt, 30 samples (least)   limit
-================= ======== ======== ======== ======================= ============
-swing_v           6.735    6.060    7.398    6.7345                   >= 6.0
-slew_rise_vns     10.52    6.63     16.24    10.49                    >= 5.0
-slew_fall_vns     9.99     6.17     14.20    9.95                     >= 5.0
-stress_margin_v   2.05     2.38     1.72     2.045                    >= 0
-kick_error_pct    -1.9     +11.5    -3.1                              within 25
-================= ======== ======== ======== ======================= ============
+======================== ======== ======== ======== ======================= ============
+figure                   tt       ss_hot   ff_cold  tt, 30 samples (least)  limit
+======================== ======== ======== ======== ======================= ============
+swing_v                  6.735    6.060    7.398    6.7345                  >= 6.0
+slew_rise_vns            10.52    6.63     16.24    10.49                   >= 5.0
+slew_fall_vns            9.99     6.17     14.20    9.95                    >= 5.0
+stress_margin_v          2.05     2.38     1.72     2.045                   >= 0
+kick_error_pct           -1.9     +11.5    -3.1                             within 25
+slew_fall_hand_error_pct +2.6     +2.0     +3.5                             within 25
+slew_rise_hand_error_pct +4.5     +3.9     +5.6                             within 25
+======================== ======== ======== ======== ======================= ============
 
 The least stress margin is P1's gate oxide at ff_cold: with cath lifted to 7.40 V by the kick,
 \|Vgs\| of P1 reaches 3.78 V against 5.5 V.
@@ -187,6 +215,7 @@ n0_quarter_width      N0 at 2.25 um in the widths file, both views        spec:s
 n1_gate_open_lvs      N1's gate strap not joined to v33 in the layout     lvs
 n1_gate_open_swing    the same patch                                      spec:stack_swing_corners
 dnw_ring_spacing      p+ ring 0.05 um from the deep n-well's n-well ring  drc
+guard_ring_removed    the 6.6 V domain's p+ ring drawn in metal1 only     spec:guard_ring_hv_stack
 ===================== =================================================== ========================
 
-All four were caught in the run above.
+All five were caught in the run above.

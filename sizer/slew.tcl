@@ -78,7 +78,8 @@ proc vinstack::slew::nodes {root corner stack} {
         set w($device) [dict get $stack $device]
     }
     set v33 [vinstack::corners::value $corner v33]
-    set load [expr {[vinstack::corners::value $corner c_spad] + [vinstack::corners::value $corner c_pad]}]
+    set load [expr {[vinstack::corners::value $corner c_spad]
+        + [vinstack::corners::value $corner c_pad]}]
     set fF 1e-15
 
     # cath: the load, and the drain junctions and overlaps of N1 and P1
@@ -95,7 +96,8 @@ proc vinstack::slew::nodes {root corner stack} {
     # nm: N0's drain junction and overlap, N1's source overlap and channel
     set nm [expr {$fF * (
         $w(n0) * ($figure(nfet_cdb0_ff_um) + $figure(nfet_cgd_ff_um))
-        + $w(n1) * ($figure(nfet_cgd_ff_um) + $figure(nfet_cggon_ff_um) - $figure(nfet_cgg0_ff_um)))}]
+        + $w(n1) * ($figure(nfet_cgd_ff_um)
+            + $figure(nfet_cggon_ff_um) - $figure(nfet_cgg0_ff_um)))}]
 
     return [dict create cath $cath pm $pm nm $nm \
         pm_floor [expr {$v33 + $figure(pfet_vth_v)}] nm_ceiling [expr {$v33 - $figure(nfet_vth_v)}]]
@@ -158,8 +160,10 @@ proc vinstack::slew::edge_time {low high currents load {inner {}}} {
         }
         lappend bounds $to
         foreach a [lrange $bounds 0 end-1] b [lrange $bounds 1 end] {
-            set inner_time [expr {$inner_time + $capacitance * ($b - $a) / 2.0
-                * (1.0 / [current_at $a $levels $currents] + 1.0 / [current_at $b $levels $currents])}]
+            set from_current [current_at $a $levels $currents]
+            set to_current [current_at $b $levels $currents]
+            set inner_time [expr {$inner_time
+                + $capacitance * ($b - $a) / 2.0 * (1.0 / $from_current + 1.0 / $to_current)}]
         }
     }
 
@@ -226,12 +230,14 @@ proc vinstack::slew::check {root corner log} {
 
         # Report the currents, the capacitances and the figures
         lassign $words path inner_name side bound
-        lappend lines [format "slew-check: %s %s, %s" $edge $path [join [lmap level $levels current $currents {
+        set readings [lmap level $levels current $currents {
             format "%.3f mA at %.3f V" [expr {$current * 1e3}] $level
-        }] ", "]]
+        }]
+        lappend lines "slew-check: $edge $path, [join $readings {, }]"
         lappend lines [format "slew-check: %s %.1f fF on cath, %.1f fF on %s %s %.3f V, %.1f + %.1f ps" \
             $edge [expr {[dict get $nodes cath] * 1e15}] [expr {[dict get $nodes $inner_name] * 1e15}] \
-            $inner_name $side $bound [expr {[dict get $hand load_s] * 1e12}] [expr {[dict get $hand inner_s] * 1e12}]]
+            $inner_name $side $bound \
+            [expr {[dict get $hand load_s] * 1e12}] [expr {[dict get $hand inner_s] * 1e12}]]
         lappend lines [format "slew_%s_hand_vns = %.4f" $edge $slew]
         lappend lines [format "slew_%s_hand_error_pct = %.3f" $edge $error]
     }

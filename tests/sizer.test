@@ -226,7 +226,8 @@ proc run_sizer {name environment args} {
     set out [file join $folder stdout]
     set err [file join $folder stderr]
     set status 0
-    if {[catch {exec env {*}$environment [info nameofexecutable] [file join $::root sizer vinstack] {*}$args > $out 2> $err} message options]} {
+    set command [list env {*}$environment [info nameofexecutable] [file join $::root sizer vinstack] {*}$args]
+    if {[catch {exec {*}$command > $out 2> $err} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             error $message
@@ -289,6 +290,11 @@ test slew-constant-current "a constant current gives C dV / I, with an inner nod
     set outside [vinstack::slew::edge_time 0 5 {1e-3 1e-3 1e-3} 200e-15 {{50e-15 4.5 10}}]
     lmap hand [list $alone $inner $outside] {format %.4f [dict get $hand slew_vns]}
 } -result {5.0000 4.2857 5.0000}
+
+test slew-inner-interpolated "an inner node across the midpoint takes the current interpolated on each half" -body {
+    set hand [vinstack::slew::edge_time 0 10 {1e-3 1e-3 2e-3} 200e-15 {{100e-15 4 6}}]
+    format %.2f [expr {[dict get $hand inner_s] * 1e12}]
+} -result 187.50
 
 test slew-zero-current "a current of 0 fails" -body {
     vinstack::slew::edge_time 0 6 {1e-3 0 1e-3} 190e-15
