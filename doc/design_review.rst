@@ -108,3 +108,44 @@ case what goes wrong                       rule for the part                    
 Case 1 also shows that the stack bench's slews, which are measured between each cycle's own
 levels, pass for a runt edge. The swing rows catch it, and the window bench must not rely on
 the slews alone.
+
+Review of the built cells
+-------------------------
+
+The cells of steps 1 to 3 were run at the corner crossings, read by a designer who had no part
+in them, and scored against a random draw of eight design mutants. Each finding is kept here
+with the test or run that covers it.
+
+==== ========================================= ======== ========================================= =========================================
+id   failing case                              severity fix                                       covered by
+==== ========================================= ======== ========================================= =========================================
+C9   The stress check passed MOS varactors     high     Every MOS device is judged against the    tests/stress.test: a cap_var_lvt across
+     and rf MOS devices as passives: a                  limits table, and one the table does not  7.26 V fails, an rf nfet with its gate at
+     cap_var_lvt at 7.26 V gave a margin of             rate fails with its instance and model    5.51 V fails, a kit and a made-up MOS
+     4.5 V.                                             named. Only resistors, MIM and VPP        model missing from the table fail, a MIM
+                                                        capacitors, diodes and inductors are      capacitor and resistors at 7.26 V are
+                                                        left unjudged, each by its own list.      not judged (commit 9cf3f91). The cells'
+                                                                                                  stress rows are unchanged in the signoff
+                                                                                                  run of commit bc3d438.
+C10  The guard ring check counted only wells   medium   Every n-well on a net of the 6.6 V        tests/guard_ring.test: a q1 n-well
+     on v66, while ls_6v6's d1 and d2 n-wells           domain counts; data/domains.tsv lists     outside the ring gives 1 and inside it 0;
+     reach 7.26 V outside the p+ ring.                  those nets once per cell. ls_6v6's d1     an n-well on an unlabelled net fails.
+                                                        and d2 get a vss p+ ring of their own.    guard_ring_ls_6v6: 2 gaps on the layout
+                                                                                                  of commit 4a73657, 0 after the mend
+                                                                                                  (signoff run of commit bc3d438). Fault
+                                                                                                  own_guard_removed is caught.
+C11  The ls_3v3 bench's midpoint moved from    medium   Each delay runs between the midpoints of  tests/shifter_measure.test:
+     v33/2 to v33/4 hid a slower ls_3v3                 the input's and the output's own levels   quarter_threshold reads 1.531 ns (a miss
+     (1.531 ns, a miss, read 1.384 ns).                 in that run; one level only is an error.  against 1.5 ns) with the stale v33/4
+                                                                                                  parameter in the deck; levels_inside
+                                                                                                  reads 0.45 ns at the measured midpoints;
+                                                                                                  stuck_low, input_flat and small_step
+                                                                                                  fail (commit b6e8753).
+C12  The stack's slew hand check agreed with   medium   The hand slew comes from the dc current   stack_slew_model and
+     the bench only because two errors                  of the conducting pair at the 20, 50 and  stack_slew_rise_model: hand against
+     cancelled (square law 1.65 times high,             80 % levels and C dV / I integrated over  bench within 2.0 to 5.6 % at every
+     twice Ron about 2 times pessimistic).              the span (``vinstack slew-check``).       corner (signoff run of commit 86b0271).
+                                                                                                  tests/sizer.test: halved currents give
+                                                                                                  -49 % and doubled ones +104 % at ss_hot,
+                                                                                                  so a factor of 2 fails the row.
+==== ========================================= ======== ========================================= =========================================

@@ -41,17 +41,24 @@ In sign-off
 signoff runs the check as one command bench for each cell, with no corner, and the project rows
 guard_ring_CELL hold the count at 0:
 
-======== ================== =====================
-cell     6.6 V domain       run
-======== ================== =====================
-hv_stack deep n-well, v66   0 gaps
-ls_6v6   deep n-well, v66   0 gaps
-clamp    deep n-well, v66   0 gaps
-ls_3v3   none               0 (``--expect-none``)
-======== ================== =====================
+======== ============================================ =====================
+cell     6.6 V wells                                  gaps
+======== ============================================ =====================
+hv_stack deep n-well and its n-well, v66              0
+ls_6v6   deep n-well, v66; n-wells of d1 and d2 on    0
+         q1 and q2, in a vss ring of their own
+clamp    deep n-well, v66                             0
+ls_3v3   none                                         0 (``--expect-none``)
+======== ============================================ =====================
 
-The planted fault guard_ring_removed draws the 6.6 V domain's p+ ring in metal1 only. The check
-then counts 1 gap on hv_stack and the fault is caught (sign-off run of commit 8efcda8).
+The figures are from the sign-off run of commit bc3d438. Before that commit the check counted
+only wells on v66, and ls_6v6's d1 and d2 n-wells, which reach 7.26 V at ff_cold, lay outside
+every p+ ring. The check as it stands counts them as 2 gaps on the layout of commit 4a73657.
+
+Two planted faults draw a p+ ring in metal1 only. guard_ring_removed leaves out the ring
+around the deep n-well, and the check counts 1 gap on hv_stack. own_guard_removed leaves out
+the ring around d1 and d2, and the check counts 2 gaps on ls_6v6. Both are caught in the same
+run.
 
 Tests
 -----
@@ -59,5 +66,8 @@ Tests
 tests/guard_ring.test draws small layouts with KLayout at run time (tests/cases/guard_ring) and
 checks: a closed ring gives 0, a gap of one minimum tap width gives 1, a ring on another net
 gives 1, one and two v66 wells outside the ring give 1 and 2, a deep n-well on no net outside
-the ring gives 1, the expect-none and netlist options both ways, each bad input, and the real
-hv_stack layout.
+the ring gives 1, an n-well on the 6.6 V net q1 gives 1 outside the ring and 0 inside it, the
+same well is not counted once q1 leaves the table, an n-well on v33 outside the ring is not
+counted, an n-well on an unlabelled net fails, the expect-none and netlist options both ways,
+each bad input and bad domains table, and the real hv_stack, ls_6v6 and clamp layouts. A last
+test checks that every net in data/domains.tsv is a net of its cell's schematic netlist.

@@ -151,6 +151,6 @@ ls_6v6 135.2      23.9       3264
 
 The n-wells of d1 and d2 sit on q1 and q2, which rise to v66, so they have a p+ ring on vss of
 their own beside the deep n-well's ring. That ring adds 2.2 um to the width of ls_6v6 (signoff
-run of the guard ring mend, before which the cell was 133.0 um wide and 3211 um2). ls_6v6 is
+run of commit bc3d438; before it the cell was 133.0 um wide and 3211 um2). ls_6v6 is
 over its 2500 um2 allocation in the area budget, mostly because of the two 16 um long nfets that
 set the cascode gates' low level and the separate n-wells of d1 and d2.
