@@ -114,6 +114,22 @@ Overlap coupling alone (the first estimate in the hv_stack datasheet) predicts k
 below the bench, so the channel charge that reaches the drain during a 0.2 ns edge can't be
 left out.
 
+Other temperatures and supplies
+-------------------------------
+
+A row at a corner crossing runs its bench at the corner's process with another temperature or
+supply, for example ss at -40 C. The stack bench's post script passes that condition on::
+
+    tclsh sizer/vinstack kick-error -corner ss_hot -temp -40 -vdd 1.98 -v33 3.63 -v66 7.26 -log LOG
+
+Where the condition differs from the corner, the sizer sweeps both devices at the condition
+(the same decks as the corner tables) into a folder of the run's own under
+build/vinstack/tables, and both models read that table. These tables are never committed. A
+value that is not a number, a temperature outside -55 to 150 C, or a parameter the corner does
+not have stops the command before it prints a figure. tests/sizer.test runs kick-error on ss at
+-40 C and slew-check on ff at 125 C, and checks that the nfet threshold of ss at -40 C lies
+above that of ss_hot (0.96 V against 0.77 V).
+
 Slew hand check
 ---------------
 

@@ -18,6 +18,11 @@ namespace eval vinstack::corners {
     }
 }
 
+namespace eval vinstack::corners {
+    # Conditions derived from a corner at another temperature or supply, by name
+    variable derived {}
+}
+
 # Return the corner names in order
 proc vinstack::corners::names {} {
     variable table
@@ -27,10 +32,59 @@ proc vinstack::corners::names {} {
 # Return one corner's dict
 proc vinstack::corners::get {name} {
     variable table
-    if {![dict exists $table $name]} {
-        error "no corner $name; the corners are [join [names] {, }]"
+    variable derived
+    if {[dict exists $table $name]} {
+        return [dict get $table $name]
     }
-    return [dict get $table $name]
+    if {[dict exists $derived $name]} {
+        return [dict get $derived $name]
+    }
+    error "no corner $name; the corners are [join [names] {, }]"
+}
+
+# Return 1 for one of the three corners, 0 for a derived condition
+proc vinstack::corners::locked {name} {
+    variable table
+    return [dict exists $table $name]
+}
+
+# Derive a condition from a corner: its process with another temperature, vdd or parameter
+# (a dict such as {temp -40 v33 3.63}). Returns the corner's own name when nothing changes,
+# and otherwise a name of the condition's own, such as ss_hot_temp_-40_v33_3.63.
+proc vinstack::corners::derive {name overrides} {
+    variable derived
+    set corner [get $name]
+    set tag $name
+    foreach key [lsort [dict keys $overrides]] {
+        set value [dict get $overrides $key]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "$key takes a number, not $value"
+        }
+        if {$key in {vdd temp}} {
+            set now [dict get $corner $key]
+        } elseif {[dict exists $corner params $key]} {
+            set now [dict get $corner params $key]
+        } else {
+            error "corner $name has no parameter $key"
+        }
+        if {$value == $now} continue
+        if {$key eq "temp" && ($value < -55 || $value > 150)} {
+            error "a temperature of $value C is outside the models' range"
+        }
+        if {$key ni {temp} && $value <= 0} {
+            error "$key must be positive, not $value"
+        }
+        if {$key in {vdd temp}} {
+            dict set corner $key [expr {double($value)}]
+        } else {
+            dict set corner params $key [expr {double($value)}]
+        }
+        append tag _${key}_[format %g $value]
+    }
+    if {$tag ne $name} {
+        dict set derived $tag $corner
+    }
+    return $tag
 }
 
 # Return one parameter of a corner: vdd, temp or one of its params

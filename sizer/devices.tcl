@@ -159,10 +159,63 @@ proc vinstack::devices::sweep {root workers {out ""}} {
     }
 }
 
+namespace eval vinstack::devices {
+    # Tables of derived conditions, by name: swept when asked for, never committed
+    variable derived {}
+}
+
+# Return the table of one corner, or of a derived condition once it has been swept
+proc vinstack::devices::table_path {root corner} {
+    variable derived
+    if {[vinstack::corners::locked $corner]} {
+        return [file join $root data devices $corner.tsv]
+    }
+    if {![dict exists $derived $corner]} {
+        error "no device table for $corner; sweep it first"
+    }
+    return [dict get $derived $corner]
+}
+
+# Sweep both devices at a derived condition into a folder of its own and use that table
+proc vinstack::devices::sweep_condition {root corner folder} {
+    variable derived
+    variable columns
+    variable kinds
+    if {[vinstack::corners::locked $corner]} {
+        return [table_path $root $corner]
+    }
+
+    # Take the table that an earlier step of the same run swept
+    set path [file join $folder $corner.tsv]
+    if {[file exists $path]} {
+        dict set derived $corner $path
+        if {![catch {read_table $root $corner}]} {
+            return $path
+        }
+    }
+
+    set jobs {}
+    foreach kind $kinds {
+        lappend jobs [list [file join $folder $kind] devices [deck $corner $kind] [expected]]
+    }
+    set results [vinstack::runner::run_many $jobs 1 devices]
+    set channel [open $path w]
+    puts $channel "# Swept by sizer/vinstack at condition $corner; not committed."
+    puts $channel [join [concat device w_um nf $columns] "\t"]
+    foreach kind $kinds values $results {
+        foreach row [rows $kind $values] {
+            puts $channel [join $row "\t"]
+        }
+    }
+    close $channel
+    dict set derived $corner $path
+    return $path
+}
+
 # Read one corner's table as a list of row dicts
 proc vinstack::devices::read_table {root corner} {
     variable columns
-    set path [file join $root data devices $corner.tsv]
+    set path [table_path $root $corner]
     if {![file exists $path]} {
         error "no device table $path; run sizer/vinstack devices"
     }

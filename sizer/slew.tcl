@@ -211,8 +211,7 @@ proc vinstack::slew::check {root corner log} {
     set nodes [nodes $root $corner $stack]
 
     # Name the folder after the log: the samples' post scripts run at once and must not share one
-    set tag [string tolower [string range [md5::md5 -hex [file normalize $log]] 0 11]]
-    set folder [file join $root build vinstack slew $corner-$tag]
+    set folder [file join $root build vinstack slew $corner-[vinstack::log_tag $log]]
 
     # Work out both edges before printing, so that a failure leaves no figure
     set lines {}

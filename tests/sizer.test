@@ -370,6 +370,64 @@ test slew-least-width-rise "at ss_hot the hand rise needs P0 and P1 of 19.3 um f
     list [expr {[hand_slew_at rise {p0 p1} 19.2] < 5.0}] [expr {[hand_slew_at rise {p0 p1} 19.3] >= 5.0}]
 } -result {1 1}
 
+# Conditions away from the corners
+test condition-same "a condition with the corner's own values is the corner" -body {
+    vinstack::corners::derive ss_hot {temp 125.0 v33 2.97}
+} -result ss_hot
+
+test condition-derived "a colder ss condition keeps the process and takes the new values" -body {
+    set name [vinstack::corners::derive ss_hot {temp -40.0 v33 3.63}]
+    set corner [vinstack::corners::get $name]
+    list $name [dict get $corner process] [dict get $corner temp] [dict get $corner params v33] \
+        [dict get $corner params v66] [vinstack::corners::locked $name]
+} -result {ss_hot_temp_-40_v33_3.63 ss -40.0 3.63 5.94 0}
+
+test condition-unknown-key "a parameter the corner does not have fails" -body {
+    vinstack::corners::derive tt {vbias 1.0}
+} -returnCodes error -result {corner tt has no parameter vbias}
+
+test condition-garbled "a temperature that is not a number fails" -body {
+    vinstack::corners::derive tt {temp 27x}
+} -returnCodes error -result {temp takes a number, not 27x}
+
+test condition-out-of-range "a temperature past the models' range fails" -body {
+    vinstack::corners::derive tt {temp 200}
+} -returnCodes error -match glob -result {a temperature of 200 C is outside*}
+
+test condition-no-table "a derived condition has no table until it is swept" -body {
+    vinstack::devices::read_table $::root [vinstack::corners::derive ff_cold {temp 100}]
+} -returnCodes error -match glob -result {no device table for ff_cold_temp_100*}
+
+test condition-cold-threshold "the nfet threshold of ss at -40 C lies above that of ss_hot" -body {
+    set name [vinstack::corners::derive ss_hot {temp -40}]
+    vinstack::devices::sweep_condition $::root $name [work_folder sizer condition_cold]
+    set cold [vinstack::devices::figure $::root $name nfet vth_v]
+    set hot [vinstack::devices::figure $::root ss_hot nfet vth_v]
+    puts "nfet vth: [format %.3f $cold] V at -40 C, [format %.3f $hot] V at 125 C"
+    expr {$cold > $hot + 0.1}
+} -result 1
+
+# Post scripts at the crossings
+test post-kick-ss-cold "kick-error runs on an ss corner at -40 C" -body {
+    lassign [run_sizer kick_ss_cold {} kick-error -corner ss_hot -temp -40.0 -vdd 1.98 -v33 3.63 \
+        -v66 7.26 -log $fixture] status output
+    puts $output
+    list $status [regexp -line {^kick_error_pct = -?[0-9.]+$} $output]
+} -result {0 1}
+
+test post-slew-ff-hot "slew-check runs on an ff corner at 125 C" -body {
+    lassign [run_sizer slew_ff_hot {} slew-check -corner ff_cold -temp 125.0 -vdd 1.62 -v33 2.97 \
+        -v66 5.94 -log $fixture] status output
+    puts $output
+    list $status [regexp -line {^slew_fall_hand_error_pct = -?[0-9.]+$} $output] \
+        [regexp -line {^slew_rise_hand_error_pct = -?[0-9.]+$} $output]
+} -result {0 1 1}
+
+test post-garbled-condition "a post script with a garbled temperature fails and prints no figure" -body {
+    lassign [run_sizer kick_garbled {} kick-error -corner ss_hot -temp cold -log $fixture] status output error
+    list $status [regexp {kick_error_pct} $output] $error
+} -result {1 0 {vinstack: temp takes a number, not cold}}
+
 # Simpson's rule over three points against 25 points, both edges at every corner
 foreach corner [vinstack::corners::names] {
     test slew-simpson-$corner "three points integrate the edges at $corner within 2 % of 25 points" -body {

@@ -47,14 +47,15 @@ sweeps both thick-oxide devices at every corner and writes the device tables in 
 and at most N run at once. A run that ngspice reports as failed, or that prints a figure that is
 missing or not a number, stops the sizer with an error that names the deck.
 
-    tclsh sizer/vinstack kick-error -corner C -log LOG
+    tclsh sizer/vinstack kick-error -corner C [-temp T -vdd V -v33 V -v66 V] -log LOG
 
 compares the stack model's prediction of cath's high level with a stack bench log.
 
-    tclsh sizer/vinstack slew-check -corner C -log LOG
+    tclsh sizer/vinstack slew-check -corner C [-temp T -vdd V -v33 V -v66 V] -log LOG
 
 compares a hand estimate of both slews of cath, from dc runs of the switch pairs, with the same
-log. The stack bench runs both as its post script.
+log. The stack bench runs both as its post script, with the temperature and supplies of the
+run, so that a row at a corner crossing gets figures at its own condition.
 
 ## Sign-off
 
