@@ -21,7 +21,7 @@ cell     nets of the 6.6 V domain (D66)
 hv_stack v66, gp, pm, cath
 ls_3v3   none
 ls_6v6   v66, out (gp), q1, q2, r, x1, x2
-clamp    v66, k1 to k4
+clamp    v66, upper, sense, trip
 ======== ====================================
 
 An n-well on a net that carries no label has no known domain and stops the check. An n-well on
@@ -46,7 +46,8 @@ cell     6.6 V domain       run
 ======== ================== =====================
 hv_stack deep n-well, v66   0 gaps
 ls_6v6   deep n-well, v66   0 gaps
-clamp    deep n-well, v66   0 gaps
+clamp    deep n-well, v66,  0 gaps
+         n-wells on trip
 ls_3v3   none               0 (``--expect-none``)
 ======== ================== =====================
 

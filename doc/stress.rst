@@ -58,6 +58,20 @@ Rules
   terminal whose node is not in the voltage file stops the check with an error and exit
   status 1. No margin is printed then.
 
+Margin per time window
+----------------------
+
+A bench that runs several sequences in one transient can also print the margin of each one.
+benches/stress_windows.tcl uses the same reader and rules as the check, cuts the transient into
+named windows and prints ``stress_NAME_v`` and the worst device of each window::
+
+    tclsh benches/stress_windows.tcl DECK VOLTAGES LIMITS NAME=FROM:TO ...
+
+FROM and TO are in seconds, and a point on either edge belongs to the window. A window that
+holds no point of the transient, a spec that is not NAME=FROM:TO, a time that is not a number,
+a window that ends before it starts and a name given twice each stop the script with an error
+and no figure. The powerup bench runs it after the check (see the clamp's datasheet).
+
 Tests
 -----
 
@@ -68,7 +82,9 @@ hierarchy with continuation lines and a kit include, and each bad input. The dev
 varactor across 7.26 V and an rf nfet with its gate at 5.51 V, which both fail, an rf nfet
 inside 5.5 V, which fails too because it is not rated, a kit MOS device and a made-up model
 missing from the table, a bipolar device, and a MIM capacitor and resistors at 7.26 V beside an
-nfet, where only the nfet is judged.
+nfet, where only the nfet is judged. tests/stress_windows.test runs two devices whose worst
+pairs fall in different windows, listed in both orders, a window ending on and just before the
+peak's point, the known waveform cut in two, and each bad spec and voltage file.
 
 Results on hv_stack
 -------------------

@@ -25,10 +25,11 @@ C {lab_pin.sym} 200 330 0 0 {name=l12 lab=0}
 C {vsource.sym} 300 300 0 0 {name=Vv33 value="pwl(0 \{v33\} \{t_start\} \{v33\} \{t_start + t_fall\} 0)"}
 C {lab_pin.sym} 300 270 0 0 {name=l13 lab=v33}
 C {lab_pin.sym} 300 330 0 0 {name=l14 lab=0}
-C {code_shown.sym} -400 -450 0 0 {name=stimulus only_toplevel=true value="* v66 starts at its corner value on c_dec alone; v33 falls to 0 in t_fall
+C {code_shown.sym} -400 -450 0 0 {name=stimulus only_toplevel=true value="* v66 starts at its corner value on c_dec alone, every other node at its operating point;
+* v33 falls to 0 in t_fall
 .param t_start=10n t_fall=1u c_dec=8p
 .ic v(v66)=\{v66\}
-.tran 1n \{t_start + t_fall + 200n\} uic
+.tran 1n \{t_start + t_fall + 200n\}
 .csparam m_start=\{t_start\}
 .control
 op
@@ -37,4 +38,5 @@ print clamp_leak_ua
 run
 let across = v(v66) - v(v33)
 meas tran hold_max_v max across from=$&m_start
-.endc"}
+.endc
+.include ../../benches/stress_save.spice"}

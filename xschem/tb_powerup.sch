@@ -60,7 +60,7 @@ C {lab_pin.sym} 1100 -30 0 0 {name=l39 lab=pump}
 C {lab_pin.sym} 1100 30 0 0 {name=l40 lab=v66}
 C {lab_pin.sym} 1060 0 0 0 {name=l41 lab=pon}
 C {lab_pin.sym} 1060 20 0 0 {name=l42 lab=0}
-C {bsource.sym} 1200 0 0 0 {name=Bpump VAR=V FUNC="2 * v(v33)" m=1}
+C {bsource.sym} 1200 0 0 0 {name=Bpump VAR=V FUNC="v(v33) * \{v66 / v33\}" m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l43 lab=pumpsource}
 C {lab_pin.sym} 1200 30 0 0 {name=l44 lab=0}
 C {vsource.sym} 1300 0 0 0 {name=Vsense value="0"}
@@ -71,7 +71,7 @@ C {code_shown.sym} -400 -450 0 0 {name=sources only_toplevel=true value="* Phase
 * outside a window; the pump stops at 4.8 and v33 collapses by 5.8 under the held v66; up again
 * from 6, clock at 7.1 stopping inside a window after the charge; v33 collapses from 7.2 to 8.2.
 * vdd follows vup; the window and charge inputs follow vdd, so they are 0 while vdd is absent.
-* The pump gives twice v33 through its output resistance while pon is high and is open otherwise.
+* The pump follows v33 up to v66 through its output resistance while pon is high and is open otherwise.
 Vup vup 0 pwl(0 0 1.5u 0 1.6u 1 1.8u 1 1.9u 0 4.5u 0 4.6u 1)
 Vwclk wclk 0 pwl(0.0000u 0 1.7000u 0 1.7001u 1 1.7045u 1 1.7046u 0 1.7125u 0 1.7126u 1 1.7170u 1
 + 1.7171u 0 1.7250u 0 1.7251u 1 1.7295u 1 1.7296u 0 1.7375u 0 1.7376u 1 1.7420u 1
