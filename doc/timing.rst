@@ -16,13 +16,18 @@ one powerup run, extracted, ff_cold      8efcda8 as above, 8.4 us transient     
 its stress check (70 MB voltage file)    8efcda8 ``tclsh checks/stress.tcl``         12 s CPU
 whole sign-off of gate_channel           8efcda8 ``taskset -c 0,1 signoff run        218 s wall
                                                  signoff/gate_channel.toml``         (407 s CPU)
+whole sign-off of gate_channel           d2c95e3 as above                            537 s wall
+                                                                                     (750 s CPU)
 CI                                       8efcda8 ``taskset -c 0,1 bash .ci/run``     236 s wall
 CI                                       dc1d31e ``taskset -c 0,1 bash .ci/run``     251 s wall
 CI, hv_stack and its bench only          798cd3d ``taskset -c 0,1 bash .ci/run``     30 s wall
 ======================================== ======= =================================== ============
 
 The sign-off run holds 33 runs of each of the stack and chain benches (3 corners and 30 samples
-at tt), 3 runs each of the shifter, clamp and powerup benches, DRC, LVS, extraction of four
-cells, and five planted faults, each of which rebuilds the views in a copy of the project and
-reruns its row. CI also rebuilds the device tables for the rebuilt check. All of it stays under
-5 minutes of the 50-minute budget.
+at tt), 3 runs each of the shifter benches, 12 runs each of the clamp and powerup benches (the
+corners and the rows at 125 C and at the high supplies), DRC, LVS, extraction of four cells, and
+the planted faults, each of which rebuilds the views in a copy of the project and reruns its
+row. CI also rebuilds the device tables for the rebuilt check. Up to commit 8efcda8 all of it
+stayed under 5 minutes of the 50-minute budget. From commit d2c95e3 the powerup runs take most
+of the 9 minutes, because each reads its 70 MB voltage file twice (the stress check and the
+margin per sequence).
