@@ -21,7 +21,7 @@ cell     nets of the 6.6 V domain (D66)
 hv_stack v66, gp, pm, cath
 ls_3v3   none
 ls_6v6   v66, out (gp), q1, q2, r, x1, x2
-clamp    v66, k1 to k4
+clamp    v66, upper, sense, trip
 ======== ====================================
 
 An n-well on a net that carries no label has no known domain and stops the check. An n-well on
@@ -47,11 +47,12 @@ cell     6.6 V wells                                  gaps
 hv_stack deep n-well and its n-well, v66              0
 ls_6v6   deep n-well, v66; n-wells of d1 and d2 on    0
          q1 and q2, in a vss ring of their own
-clamp    deep n-well, v66                             0
+clamp    deep n-well, v66; n-wells on trip            0
 ls_3v3   none                                         0 (``--expect-none``)
 ======== ============================================ =====================
 
-The figures are from the sign-off run of commit bc3d438. Before that commit the check counted
+The figures of hv_stack and ls_6v6 are from the sign-off run of commit bc3d438, and the clamp's
+from that of commit d2c95e3, which put in the present clamp. Before commit bc3d438 the check counted
 only wells on v66, and ls_6v6's d1 and d2 n-wells, which reach 7.26 V at ff_cold, lay outside
 every p+ ring. The check as it stands counts them as 2 gaps on the layout of commit 4a73657.
 
