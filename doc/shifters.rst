@@ -19,16 +19,41 @@ v33     supply           3.3 V
 vss     supply           ground
 ======= ========= ====== ================================================
 
-An inverter on vdd makes the complement of the input. Two nfets pull one side of a
-cross-coupled pfet pair down each, and an inverter on v33 drives the output from node a. The
-input inverter's pfet sits in the v33 n-well with its body on v33, so it is drawn 8 um wide to
-make up for the body effect.
+An inverter on vdd (in, ip) makes the complement inb of the input. n1 pulls node a down from
+the input and n2 pulls node ab down from inb, against the cross-coupled pfets p1 and p2, and two
+inverters on v33 (bn and bp, then on and op) drive the output from ab. Each edge therefore
+crosses one stage of the input inverter, one node of the latch and the same two inverters. A
+rising input pulls a down through n1 while inb falls and releases n2, so p2 pulls ab up. A
+falling input raises inb, so n2 pulls ab down. The two delays differ by at most 0.17 ns at every
+corner and crossing, and a pulse of 0.6 to 2.0 ns keeps its width within that (see Results).
 
-When vdd is absent and the rails are up, both inputs of the latch are at ground and its state
-would be arbitrary. The detector mw, md and mv then raises node vlo to about one pfet threshold
-below v33, and mf pulls node a low, so the output is high and N0 holds cath at ground. With vdd
-present mv is off, because its source sits one threshold below v33 (md), so the detector draws
-no static current.
+The input stage is sized for ss at -40 C, where the thick-oxide thresholds are about 1 V
+against a 1.62 V vdd. ip sits in an n-well of its own on vdd, because with its body on v33 the
+body effect raises its threshold there to about 1.4 V. n2 (15 um) is nearly four times as wide as p2, so it wins the latch
+with about 0.6 V of gate overdrive. p1 is a 1 um keeper, because node a is not on the output
+path. The chain bench reads cath at the end of its input window. At ss_hot P0 must be off by
+then, with its turn-off charge already on cath, which holds ls_3v3's rising delay there to about
+0.7 ns.
+
+When vdd is absent and the rails are up, both inputs of the latch are at ground. The detector
+then forces ab and the output to v33, so N0 holds cath at ground:
+
+- md, an nfet with gate and drain on v33, holds node nd one nfet threshold below v33.
+- mv (gate on vdd) passes nd to node vlo once vdd is absent, and mw (gate on vdd) holds vlo at
+  ground while vdd is present.
+- gn and gp invert vlo into node present, which is at v33 while vdd is present. gp is 2 um
+  long, so present falls as soon as vlo passes gn's threshold.
+- Once present falls, mk pulls vlo to v33, mi pulls inb to ground so that n2 is off, and mh
+  pulls ab to v33.
+
+mh fights nothing, because n2 and p2 are both off, so the flip does not depend on a ratio of
+devices at low overdrive. The first detector pulled node a down with an nfet whose gate sat one
+threshold below v33, against a fully driven latch pfet, and it never flipped at ss and -40 C.
+
+With vdd present, vlo is at ground, present is at v33, and mk and mh are off. mv stays below its
+threshold, because its source is an nfet threshold below v33 and that threshold grows with v33
+through the body effect. The detector therefore draws only leakage, and with vdd absent it
+latches, so it draws no current either (see Results).
 
 ls_6v6
 ------
@@ -67,8 +92,9 @@ Both paths must fit in a third of the 12.5 ns cycle (4.0 ns), so that the window
 its nominal width and is quenched inside one cycle. That gives each edge of ls_3v3 1.5 ns and
 each edge of ls_6v6 2.5 ns, held as project rows at every corner.
 
-Note that ls_3v3's falling edge is slower than its rising one. At ss_hot it shortens a
-low-going pulse by 0.9 ns, which the one-shot must allow for in its charge pulse.
+ls_3v3's two edges are balanced, so it passes the one-shot's pulses with their widths. The
+first ls_3v3 had a falling edge up to 1.9 ns slower than its rising one, which shortened a
+low-going pulse by 0.9 ns at ss_hot.
 
 Benches
 -------
@@ -94,20 +120,72 @@ turns on at ss_hot.
 Results
 -------
 
-Run: ``signoff run signoff/gate_channel.toml`` in .ci/run on a clean clone of commit 8efcda8,
-extracted layouts with capacitance only.
+The ls_3v3 rows come from ``signoff run signoff/gate_channel.toml`` on commit 493aea1, run in a
+working copy (not in CI), extracted layouts with capacitance only. The ss, -40 C column is
+ss_hot's run of the rows with ``at = {temp = -40}``.
+
+============================== ========= ========= ========= ========= ============
+figure                         tt        ss_hot    ff_cold   ss, -40 C limit
+============================== ========= ========= ========= ========= ============
+ls_3v3 delay, rising, ns       0.50      0.72      0.37      0.56      1.5
+ls_3v3 delay, falling, ns      0.48      0.71      0.34      0.72      1.5
+ls_3v3 high level, V           3.300     2.970     3.630               v33 - 0.05
+ls_3v3 low level, mV           0.0       0.0       0.0                 50
+ls_3v3 output without vdd, V   3.300     2.970     3.630     2.970     v33 - 0.1
+ls_3v3 vdd current, uA         9.9       9.1       10.8      8.8
+ls_3v3 v33 current, uA         86.8      78.8      94.7      83.0
+ls_3v3 stress margin, V        1.54      2.00      1.17                0
+============================== ========= ========= ========= ========= ============
+
+At the high-supply crossings (vdd 1.98 V, v33 3.63 V) the least stress margin is 1.14 V, at ss and
+-40 C, and 1.31 V at ff and 125 C (row ls3_stress_hot_supplies, same run). The crossing of ff at
+125 C with low supplies has no row. ``signoff sim signoff/gate_channel.toml ls_3v3 --corner
+ff_cold --at temp=125 --at vdd=1.62 --at v33=2.97`` on the same sources gives 0.60 ns rising,
+0.55 ns falling and an output without vdd within 10 uV of v33. The first ls_3v3 (commit bc3d438) fell
+in 2.36 ns at ss and -40 C, and without vdd its output stayed 2.97 V below v33 there.
+
+The figures below come from hand runs on the extracted cell of commit 493aea1, with scratch decks
+that are not committed. Low and high name the supplies of a crossing (vdd 1.62 V and v33 2.97 V,
+or 1.98 V and 3.63 V). Each pulse of the first table is driven with 0.1 ns edges into N0's
+gate, and its width is taken at half of each signal's supply. The width change is the output's
+width minus the input's.
+
+=================== ========= ========= ========= ========= ==========================
+width change, ns    0.6 ns    0.8 ns    1.4 ns    2.0 ns    first ls_3v3, 0.8 / 1.4 ns
+=================== ========= ========= ========= ========= ==========================
+tt                  -0.026    -0.018    -0.017    -0.017    +0.609 / +0.610
+ss_hot              -0.052    -0.018    -0.002    -0.001    +0.872 / +0.898
+ff_cold             -0.030    -0.030    -0.029    -0.029    +0.384 / +0.384
+ss, -40 C           +0.135    +0.158    +0.163    +0.163    +1.941 / +1.944
+ff, 125 C, low      -0.074    -0.056    -0.051    -0.051
+ss, -40 C, high     -0.011    -0.009    -0.009    -0.009
+ff, 125 C, high     -0.088    -0.082    -0.081    -0.081
+=================== ========= ========= ========= ========= ==========================
+
+=================== ============================ ============================= ===============
+condition           static v33 current with vdd  static v33 current, first     output within
+                    present, both input states,  ls_3v3, nA                    0.1 V of v33
+                    nA                                                         after vdd, ns
+=================== ============================ ============================= ===============
+tt                  0.8                          15.0                          1.06
+ss_hot              11.7                         57.2                          1.75
+ff_cold             0.2                          13.5                          0.60
+ss, -40 C           0.1                          0.1                           2.78
+ff, 125 C, low      86.8                         466.7                         1.17
+ss, -40 C, high     0.1                          0.3                           0.89
+ff, 125 C, high     456.9                        2566                          0.73
+=================== ============================ ============================= ===============
+
+The static current is the sum of the operating points of two instances, one with its input low
+and one with it high. The last column is the time from vdd reaching 0 V to the output coming
+within 0.1 V of v33. The ls_3v3 bench reads the output 4.5 ns after vdd reaches 0 V.
+
+The ls_6v6 rows come from ``signoff run signoff/gate_channel.toml`` in .ci/run on a clean clone
+of commit 8efcda8, extracted layouts with capacitance only.
 
 ============================== ========= ========= ========= ============
 figure                         tt        ss_hot    ff_cold   limit
 ============================== ========= ========= ========= ============
-ls_3v3 delay, rising, ns       0.34      0.51      0.25      1.5
-ls_3v3 delay, falling, ns      0.95      1.40      0.64      1.5
-ls_3v3 high level, V           3.300     2.970     3.630     v33 - 0.05
-ls_3v3 low level, mV           0.0       0.0       0.0       50
-ls_3v3 output without vdd, V   3.301     2.966     3.630     v33 - 0.1
-ls_3v3 vdd current, uA         5.4       4.8       5.9
-ls_3v3 v33 current, uA         39.8      37.0      43.0
-ls_3v3 stress margin, V        1.76      2.13      1.41      0
 ls_6v6 delay, rising, ns       1.67      2.42      1.22      2.5
 ls_6v6 delay, falling, ns      1.02      1.47      0.74      2.5
 ls_6v6 gp low level, V         3.300     2.970     3.630     v33 + 0.05
@@ -138,14 +216,19 @@ The v66 current is the stretch row's figure. The cathode alone takes about 92 uA
 is ls_6v6, so the stretch row stays open (signoff/pending). The least stress margin of the chain
 is the gate oxide of ls_6v6's latch pfet at ff_cold (5.36 V against 5.5 V).
 
+In the run of commit 493aea1, with the present ls_3v3, the chain's swing at ss_hot is 6.031 V,
+its falling slew there 6.16 V/ns and its least stress margin 0.139 V at ff_cold. Every other
+chain figure of the table moved by less than 2 %.
+
 The layouts are drawn by the row generator (layout/rowcell.tcl): every device is a Magic
 generator cell with its own guard ring, placed in a row by well, and each terminal rises on
-metal3 to one metal2 track per net above the row. DRC and LVS are clean in the same run.
+metal3 to one metal2 track per net above the row. DRC and LVS are clean in both runs, and the
+ls_3v3 row below comes from the run of commit 493aea1 (1200 um2 allocated).
 
 ====== ========== ========== =========
 cell   width um   height um  area um2
 ====== ========== ========== =========
-ls_3v3 43.7       14.1       618
+ls_3v3 71.8       16.5       1185
 ls_6v6 135.2      23.9       3264
 ====== ========== ========== =========
 
