@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 CONFIGS := signoff/gate_channel.toml
 
-.PHONY: views devices test check signoff clean xschem-home
+.PHONY: views devices test check signoff crossings clean xschem-home
 
 views: $(NETLISTS) $(LAYOUTS) $(GDS) $(DECKS) build/devices/tt.tsv
 
@@ -62,6 +62,10 @@ build/gds/%.gds: build/layout/.done layout/gds.tcl
 
 signoff: views
 	signoff run signoff/gate_channel.toml
+
+# Every bench at every corner crossing, outside CI; rewrites doc/corners.rst
+crossings: views
+	tclsh benches/crossings.tcl
 
 # Unit tests only, while working
 test: views

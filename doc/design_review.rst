@@ -119,6 +119,32 @@ with the test or run that covers it.
 ==== ========================================= ======== ========================================= =========================================
 id   failing case                              severity fix                                       covered by
 ==== ========================================= ======== ========================================= =========================================
+C1   ls_3v3 at ss, -40 C, low supplies: its    high     Mend ls_3v3; keep both as rows at -40 C.  ls_3v3's input pfet has an n-well of its
+     falling delay is 2.36 ns against 1.5 ns,                                                     own on vdd, and a latching detector
+     and its vdd-off detector never flips the                                                     forces the output to v33 without vdd.
+     latch (output 2.97 V below v33).                                                             ls3_delay_fall_cold: 0.72 ns,
+                                                                                                  ls3_vdd_off_cold: 0.1 mV at ss, -40 C
+                                                                                                  (signoff run of commit 493aea1).
+C3   The clamp leaks 3.65 and 20.4 uA at ff    high     Mend the clamp; keep the hot crossing as  The clamp compares v66 - v33 with v33
+     and 125 C (limit 2 uA), and the vdd-off            rows.                                     and trips at about 43 % of v66, so no
+     v66 current reaches 18.7 uA (limit                                                           threshold stack has to hold off 3.63 V.
+     5 uA).                                                                                       clamp_leak_hot: 0.73 uA and
+                                                                                                  powerup_vdd_off_i66_hot: 0.74 uA at ff,
+                                                                                                  125 C (signoff run of commit d2c95e3).
+C4   powerup at ss, -40 C, high supplies: P1   high     Mend the clamp or the collapse path;      The ratio clamp trips at 7.44 us with v33
+     sees 5.78 V gate to source while v33               keep the crossing as a row.               at 2.76 V, so v66 follows v33 down and
+     collapses with cath above v66 (margin                                                        cath stays within 5.5 V of v33.
+     -0.284 V, a locked row).                                                                     stress_powerup_hot_supplies: 0.77 V at
+                                                                                                  ss, -40 C (signoff run of commit
+                                                                                                  d2c95e3).
+C5   The stack's post script has device       medium   Device tables and post scripts serve the  kick-error and slew-check take the run's
+     tables only for the three corners, so              crossing temperatures.                    temperature and supplies and sweep a
+     any other temperature voids the run.                                                         table at that condition. tests/sizer.test
+                                                                                                  runs kick-error on ss at -40 C and
+                                                                                                  slew-check on ff at 125 C; the stack's
+                                                                                                  crossing rows hold kick_error_pct at
+                                                                                                  -9.4 and +5.5 % (signoff sim at commit
+                                                                                                  5f4785f).
 C9   The stress check passed MOS varactors     high     Every MOS device is judged against the    tests/stress.test: a cap_var_lvt across
      and rf MOS devices as passives: a                  limits table, and one the table does not  7.26 V fails, an rf nfet with its gate at
      cap_var_lvt at 7.26 V gave a margin of             rate fails with its instance and model    5.51 V fails, a kit and a made-up MOS
@@ -148,4 +174,26 @@ C12  The stack's slew hand check agreed with   medium   The hand slew comes from
                                                                                                   tests/sizer.test: halved currents give
                                                                                                   -49 % and doubled ones +104 % at ss_hot,
                                                                                                   so a factor of 2 fails the row.
+==== ========================================= ======== ========================================= =========================================
+
+Review of the plan changes
+--------------------------
+
+A second reader worked the plan's changes after the built cells by hand from the recorded runs,
+and two of its cases were then measured. Each finding is kept here with the row or run that
+covers it.
+
+==== ========================================= ======== ========================================= =========================================
+id   failing case                              severity fix                                       covered by
+==== ========================================= ======== ========================================= =========================================
+D4   The crossing list had no ss at -40 C      high     Both high-supply crossings are on the     Rows at temp -40 and 125 C with vdd
+     with high supplies, where stress_powerup           list, and every bench that prints         1.98, v33 3.63 and v66 7.26 V (each
+     already failed (C4). N1 and any sense              stress_margin_v keeps a row at each.      supply the deck uses):
+     cascode gated by v33 see the same                                                            stack_stress_hot_supplies,
+     stress.                                                                                      ls3_stress_hot_supplies,
+                                                                                                  ls6_stress_hot_supplies,
+                                                                                                  chain_stress_hot_supplies,
+                                                                                                  clamp_stress_hot_supplies and
+                                                                                                  stress_powerup_hot_supplies. doc/corners.rst
+                                                                                                  gives every bench at every crossing.
 ==== ========================================= ======== ========================================= =========================================
