@@ -42,7 +42,7 @@ proc supplies {deck} {
     set channel [open $deck]
     set text [read $channel]
     close $channel
-    return [lmap supply {vdd v33 v66} {expr {[regexp "\{\[^\}\]*\m$supply\M" $text] ? $supply : [continue]}}]
+    return [lmap supply {vdd v33 v66} {expr {[regexp [format {\{[^\}]*\m%s\M} $supply] $text] ? $supply : [continue]}}]
 }
 
 # Read the rows of one run: a list of {row value unit}
@@ -86,6 +86,9 @@ foreach {bench deck} [benches $config] {
         error "no deck $deck; run make views"
     }
     set used [supplies $deck]
+    if {![llength $used]} {
+        error "$deck uses none of vdd, v33 and v66"
+    }
     foreach {crossing corner temp overrides} $crossings {
         set arguments [list --corner $corner --at temp=$temp]
         foreach {key value} $overrides {
