@@ -117,8 +117,9 @@ stress_NAME_v.
 Results
 -------
 
-Run: ``taskset -c 0,1 signoff run signoff/gate_channel.toml`` at commit d2c95e3, extracted
-layouts with capacitance only. The high supplies are vdd 1.98 V, v33 3.63 V and v66 7.26 V.
+Run: ``signoff run signoff/gate_channel.toml`` in .ci/run on a clean clone of commit f8d7aca
+(taskset -c 0,1), extracted layouts with capacitance only, with the present ls_3v3. The high
+supplies are vdd 1.98 V, v33 3.63 V and v66 7.26 V.
 
 =============================================== ======= ======= ======= ====== ======
 figure                                          tt      ss_hot  ff_cold limit  row
@@ -129,8 +130,8 @@ largest v66 - v33 in a 1 us collapse, V         4.07    3.74    4.43    5.5    c
 clamp stress margin, V                          1.43    1.76    1.07    0      clamp_stress
 same, high supplies, -40 C, V                   1.07    1.06    1.07    0      (1)
 same, high supplies, 125 C, V                   1.01    0.99    1.01    0      (1)
-powerup stress margin, V                        1.14    1.54    0.78    0      stress_powerup
-same, high supplies, -40 C, V                   0.82    0.77    0.78    0      (2)
+powerup stress margin, V                        1.11    1.54    0.80    0      stress_powerup
+same, high supplies, -40 C, V                   0.79    0.74    0.80    0      (2)
 same, high supplies, 125 C, V                   0.73    0.73    0.72    0      (2)
 v66 current with vdd absent, uA                 0.37    0.22    0.70    5.0    (3)
 same at 125 C, uA                               0.44    0.22    0.74    5.0    (4)
@@ -140,18 +141,19 @@ cath with vdd absent, mV                        0.0     0.0     0.0     100    (
 (1) clamp_stress_hot_supplies, (2) stress_powerup_hot_supplies, (3) powerup_vdd_off_i66,
 (4) powerup_vdd_off_i66_hot, (5) powerup_vdd_off_cath. At ss with high supplies the clamp leaks
 0.41 uA at -40 C and 0.48 uA at 125 C, and holds 4.44 and 4.51 V. At ff, 125 C and high supplies
-it leaks 0.73 uA and holds 4.49 V.
+it leaks 0.73 uA and holds 4.49 V (commit d2c95e3; the clamp has not changed since). The
+crossings of every bench are in doc/corners.rst.
 
-The least margin of each powerup sequence, in volts:
+The least margin of each powerup sequence, in volts, same run:
 
 =========================== ====== ====== ====== ======= ======
 corner                      up     vdd    down   outside inside
 =========================== ====== ====== ====== ======= ======
-tt                          1.75   1.50   1.79   1.20    1.14
-ss_hot                      2.04   1.81   2.10   1.54    1.55
-ff_cold                     1.42   1.17   1.45   0.83    0.78
-ss, -40 C, high supplies    1.46   1.18   1.49   0.85    0.77
-ff, 125 C, high supplies    1.30   1.12   1.34   0.72    0.73
+tt                          1.75   1.47   1.79   1.20    1.11
+ss_hot                      2.04   1.79   2.10   1.54    1.55
+ff_cold                     1.42   1.17   1.45   0.83    0.80
+ss, -40 C, high supplies    1.46   1.16   1.49   0.85    0.74
+ff, 125 C, high supplies    1.30   1.09   1.34   0.72    0.73
 =========================== ====== ====== ====== ======= ======
 
 In every sequence, at every corner and at both low-supply crossings the worst device is XP2 of

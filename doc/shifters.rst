@@ -180,45 +180,45 @@ The static current is the sum of the operating points of two instances, one with
 and one with it high. The last column is the time from vdd reaching 0 V to the output coming
 within 0.1 V of v33. The ls_3v3 bench reads the output 4.5 ns after vdd reaches 0 V.
 
-The ls_6v6 rows come from ``signoff run signoff/gate_channel.toml`` in .ci/run on a clean clone
-of commit 8efcda8, extracted layouts with capacitance only.
+The ls_6v6 rows and the chain come from ``signoff run signoff/gate_channel.toml`` in .ci/run on a
+clean clone of commit f8d7aca, extracted layouts with capacitance only, with the present ls_3v3
+and clamp.
 
 ============================== ========= ========= ========= ============
 figure                         tt        ss_hot    ff_cold   limit
 ============================== ========= ========= ========= ============
-ls_6v6 delay, rising, ns       1.67      2.42      1.22      2.5
-ls_6v6 delay, falling, ns      1.02      1.47      0.74      2.5
+ls_6v6 delay, rising, ns       1.68      2.43      1.23      2.5
+ls_6v6 delay, falling, ns      1.02      1.48      0.74      2.5
 ls_6v6 gp low level, V         3.300     2.970     3.630     v33 + 0.05
 ls_6v6 gp high level, V        6.600     5.940     7.260     v66 - 0.05
-ls_6v6 v33 current, uA         16.0      12.0      22.6
-ls_6v6 v66 current, uA         124       112       139
-ls_6v6 static v66 current, nA  0.05      1.03      0.04      1000
-ls_6v6 stress margin, V        0.45      1.52      0.30      0
+ls_6v6 v33 current, uA         22.2      14.9      34.9
+ls_6v6 v66 current, uA         125       113       140
+ls_6v6 static v66 current, nA  0.05      1.03      0.05      1000
+ls_6v6 stress margin, V        0.45      1.51      0.30      0
 ============================== ========= ========= ========= ============
 
 Supply currents are means over one cycle, with the load's gate charge included. The static v66
 current is the larger of the operating points with the input low and high, from a second
-instance whose input is tied to v33 (commit dc1d31e; the other figures are unchanged there).
+instance whose input is tied to v33. The v33 currents of the first datasheet (16.0, 12.0 and
+22.6 uA) were not those of the bench. At the high-supply crossings the least ls_6v6 margin is
+0.24 V, at ss and -40 C (doc/corners.rst).
 
 Chain, same run:
 
 ===================== ========= ========= ========= ====================== =========
 figure                tt        ss_hot    ff_cold   tt, 30 samples (least)  limit
 ===================== ========= ========= ========= ====================== =========
-swing_v               6.723     6.045     7.395     6.7232                  >= 6.0
-slew_rise_vns         10.46     6.60      16.06     10.42                   >= 5.0
-slew_fall_vns         9.82      6.06      13.99     9.78                    >= 5.0
-stress_margin_v       0.28      1.36      0.14      0.279                   >= 0
-i66_ua                251       226       276                               <= 77.8
+swing_v               6.723     6.031     7.395     6.7231                  >= 6.0
+slew_rise_vns         10.45     6.61      16.06     10.43                   >= 5.0
+slew_fall_vns         9.97      6.16      14.18     9.94                    >= 5.0
+stress_margin_v       0.28      1.35      0.14      0.276                   >= 0
+i66_ua                252       227       277                               <= 77.8
 ===================== ========= ========= ========= ====================== =========
 
 The v66 current is the stretch row's figure. The cathode alone takes about 92 uA at tt; the rest
 is ls_6v6, so the stretch row stays open (signoff/pending). The least stress margin of the chain
-is the gate oxide of ls_6v6's latch pfet at ff_cold (5.36 V against 5.5 V).
-
-In the run of commit 493aea1, with the present ls_3v3, the chain's swing at ss_hot is 6.031 V,
-its falling slew there 6.16 V/ns and its least stress margin 0.139 V at ff_cold. Every other
-chain figure of the table moved by less than 2 %.
+is the gate oxide of ls_6v6's latch pfet, 0.14 V at ff_cold and 0.03 V at ss, -40 C with the
+high supplies (row chain_stress_hot_supplies).
 
 The layouts are drawn by the row generator (layout/rowcell.tcl): every device is a Magic
 generator cell with its own guard ring, placed in a row by well, and each terminal rises on

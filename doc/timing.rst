@@ -18,6 +18,8 @@ whole sign-off of gate_channel           8efcda8 ``taskset -c 0,1 signoff run   
                                                  signoff/gate_channel.toml``         (407 s CPU)
 whole sign-off of gate_channel           d2c95e3 as above                            537 s wall
                                                                                      (750 s CPU)
+CI                                       f8d7aca ``taskset -c 0,1 bash .ci/run``     1142 s wall (1)
+CI                                       3ce2539 ``taskset -c 0,1 bash .ci/run``     1122 s wall (2)
 CI                                       8efcda8 ``taskset -c 0,1 bash .ci/run``     236 s wall
 CI                                       dc1d31e ``taskset -c 0,1 bash .ci/run``     251 s wall
 CI, hv_stack and its bench only          798cd3d ``taskset -c 0,1 bash .ci/run``     30 s wall
@@ -31,3 +33,10 @@ row. CI also rebuilds the device tables for the rebuilt check. Up to commit 8efc
 stayed under 5 minutes of the 50-minute budget. From commit d2c95e3 the powerup runs take most
 of the 9 minutes, because each reads its 70 MB voltage file twice (the stress check and the
 margin per sequence).
+
+(1) The other six cores ran one helper's simulations at the same time (load average about 3).
+(2) The other six cores ran three helpers' simulations at the same time (load average about 16),
+so the time is high.
+
+At commit f8d7aca the sign-off's spec rows took 671 s and its faults 335 s of the 1142 s, against
+the 50-minute budget.
