@@ -34,9 +34,9 @@ stayed under 5 minutes of the 50-minute budget. From commit d2c95e3 the powerup 
 of the 9 minutes, because each reads its 70 MB voltage file twice (the stress check and the
 margin per sequence).
 
-(1) The other six cores ran one helper's simulations at the same time (load average about 3).
-(2) The other six cores ran three helpers' simulations at the same time (load average about 16),
-so the time is high.
+(1) Other simulations ran on the other six cores at the same time (load average about 3).
+(2) Other simulations ran on the other six cores at the same time (load average about 16), so
+the time is high.
 
 At commit f8d7aca the sign-off's spec rows took 671 s and its faults 335 s of the 1142 s, against
 the 50-minute budget.
