@@ -48,13 +48,18 @@ def report(message):
     print(f"guard_ring: {message}", flush=True)
 
 
-# Read the 6.6 V domain's nets of one cell from the domains table
-def read_domain(path, cell):
+# Read a text file's lines, naming what it is when it can't be read
+def read_lines(path, what):
     try:
         with open(path, encoding="ascii") as channel:
-            lines = channel.read().splitlines()
+            return channel.read().splitlines()
     except (OSError, UnicodeDecodeError) as problem:
-        raise CheckError(f"cannot read domains table {path}: {problem}")
+        raise CheckError(f"cannot read {what} {path}: {problem}")
+
+
+# Read the 6.6 V domain's nets of one cell from the domains table
+def read_domain(path, cell):
+    lines = read_lines(path, "domains table")
 
     header = None
     found = None
@@ -89,11 +94,7 @@ def read_domain(path, cell):
 
 # Read the ports of one subcircuit
 def read_ports(path, cell):
-    try:
-        with open(path, encoding="ascii") as channel:
-            lines = channel.read().splitlines()
-    except (OSError, UnicodeDecodeError) as problem:
-        raise CheckError(f"cannot read netlist {path}: {problem}")
+    lines = read_lines(path, "netlist")
 
     cards = []
     for line in lines:
