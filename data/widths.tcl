@@ -1,6 +1,7 @@
 # Channel device widths
 # Total gate width of each device in um, at L 0.5 um. Written by hand for now;
-# vinstack size rewrites this file.
+# vinstack size rewrites this file. The ls_6v6 entries after on belong to the first ls_6v6,
+# whose layout table still reads them until that cell is redrawn.
 set widths {
     hv_stack {
         n0 9.0
@@ -29,7 +30,32 @@ set widths {
         mi 0.42
     }
     ls_6v6 {
+        ip 1.5
         in 1.5
+        bk 4.0
+        bs 0.42
+        bc 4.0
+        sn 1.5
+        sc 1.5
+        sp 1.5
+        sx 1.7
+        sr 1.0
+        rn 1.0
+        rc 1.45
+        rp 2.5
+        rr 0.6
+        pu 3.0
+        wq 1.0
+        wm 1.0
+        ho 0.6
+        ks 0.42
+        kq 0.42
+        ep 1.0
+        en 0.42
+        mp 1.0
+        mn 0.5
+        op 2.8
+        on 2.0
         bn 2.0
         n1 8.0
         n2 8.0
@@ -37,7 +63,6 @@ set widths {
         c2 8.0
         s1 0.42
         s2 0.42
-        ip 3.0
         bp 4.0
         u1 1.0
         u2 1.0
@@ -49,8 +74,6 @@ set widths {
         xp2 4.0
         ap 2.0
         an 1.0
-        op 8.0
-        on 4.0
     }
     clamp {
         pr 0.42

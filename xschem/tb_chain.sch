@@ -61,5 +61,44 @@ let t1 = t0 + 4 * $&m_period
 meas tran i_v66 avg i(vv66) from=t0 to=t1
 let i66_ua = -i_v66 * 1e6
 print i66_ua
+
+* first cycle after the operating point, with the inputs idle as after the powerup sequences
+let t_lo = $&m_start - 1p
+let t_hi = $&m_start + $&m_window - 1p
+let t_next = $&m_start + $&m_period - 1p
+let first_lo = -1e30
+let first_hi = -1e30
+let first_next = -1e30
+meas tran first_lo find v(cath) at=t_lo
+meas tran first_hi find v(cath) at=t_hi
+meas tran first_next find v(cath) at=t_next
+if first_lo < -1e29 | first_hi < -1e29 | first_next < -1e29
+  echo Error: chain measures: the levels of the first cycle could not be read
+else
+  let swing_first_v = first_hi - first_next
+  let t20r = -1
+  let t80r = -1
+  let t80f = -1
+  let t20f = -1
+  let v_20 = first_lo + 0.2 * (first_hi - first_lo)
+  let v_80 = first_lo + 0.8 * (first_hi - first_lo)
+  meas tran t20r when v(cath)=v_20 rise=1 td=t_lo
+  meas tran t80r when v(cath)=v_80 rise=1 td=t_lo
+  let v_80 = first_next + 0.8 * (first_hi - first_next)
+  let v_20 = first_next + 0.2 * (first_hi - first_next)
+  meas tran t80f when v(cath)=v_80 fall=1 td=t_hi
+  meas tran t20f when v(cath)=v_20 fall=1 td=t_hi
+  let slew_rise_first_vns = 0
+  let slew_fall_first_vns = 0
+  if t20r > 0 & t80r > t20r
+    let slew_rise_first_vns = 0.6 * (first_hi - first_lo) / (t80r - t20r) / 1e9
+  end
+  if t80f > 0 & t20f > t80f
+    let slew_fall_first_vns = 0.6 * (first_hi - first_next) / (t20f - t80f) / 1e9
+  end
+  print swing_first_v
+  print slew_rise_first_vns
+  print slew_fall_first_vns
+end
 .endc
 .include ../../benches/stress_save.spice"}
