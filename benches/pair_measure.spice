@@ -74,7 +74,7 @@ else
   let out_mid_rise = (out_low + out_after) / 2
 
   * delays of ls_6v6 and of the pair, cycle 1
-  let t_from = t_timed - 1p
+  let t_from = t_timed - 100p
   let d_fall = -1
   let d_rise = -1
   let p_fall = -1
@@ -102,10 +102,11 @@ else
   let delay_spread_ns = delay_rise_ns - delay_fall_ns
 
   * first edge after the operating point, at cycle 1's midpoints
-  let t_from = t_first - 1p
+  let t_from = t_first - 100p
+  let t_idle = t_first - 1p
   let f_fall = -1
   let out_idle = -1e30
-  meas tran out_idle find v(out) at=t_from
+  meas tran out_idle find v(out) at=t_idle
   meas tran f_fall trig v(in) val=in_mid_fall fall=1 td=t_from targ v(out) val=out_mid_fall fall=1 td=t_from
   let first_fall_ns = 1000
   if f_fall > 0 & f_fall < period

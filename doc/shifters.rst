@@ -61,28 +61,132 @@ ls_6v6
 ======= ========= ====== ================================================
 port    direction domain function
 ======= ========= ====== ================================================
-in      in        D33    input, 0 to v33
-out     out       D66    output, v33 to v66
+in      in        D33    input, 0 to v33, from ls_3v3
+out     out       D66    output gp, v33 to v66
 v33     supply           3.3 V, also the low rail of D66
 v66     supply           6.6 V rail
 vss     supply           ground
 ======= ========= ====== ================================================
 
-Two inverters on v33 give the input and its complement with sharp edges, whatever edge the
-driving ls_3v3 delivers. Each side pulls its node (q1, q2) down through an nfet, an nfet cascode
-with its gate on v33 (c1, c2) and a pfet cascode (d1, d2), against a cross-coupled pfet pair on
-v66. A D66 buffer (ap/an, then op/on, with the nfets in a p-well on v33) drives gp from q2.
+The cell has two pull-down paths from D33 into D66, each a switch, an nfet cascode with its gate
+on v33 and a pfet cascode whose gate sits on node bias, one pfet threshold below v33 (the diode
+bk against the long nfet bs, with bc as its decoupling). Because bias is below v33, each path
+pulls its node to within about 0.3 V of v33, so every D66 gate that it drives is fully off.
 
-A cascode with its gate on v33 would stop q one pfet threshold above v33, where the buffer's
-nfet still conducts. The gates of d1 and d2 (g1, g2) are therefore switched: at v33 while their
-side is idle, and one pfet threshold lower (the diode k1 or k2 against the long nfet s1 or s2)
-while their side pulls down. q then comes within about 0.25 V of v33, the buffer's nfet is off
-and gp swings fully to v33 (design review O2). d1 and d2 sit in n-wells of their own, on q1 and
-q2, so that their gate oxide sees q minus g, which stays below 5.5 V even while v33 collapses
-under a held v66.
+- The reset path (rn, rc, rp) runs while the input is low and pulls node q down. q drives the
+  inverter mp/mn into node m, and m drives the output inverter op/on into gp, so gp falls.
+- The set path (sn, sc, sp) runs while the input is high and pulls node sb down through sx.
+  sb is the gate of pu, which lifts q to v66, so m falls and gp rises.
+- The fast inverter ep/en turns q into node e, the gate of sx. Once q has risen, e falls, sx lets
+  go of sb, and ho pulls sb back to v66 from gp, so pu turns off again. The set path therefore
+  drives pu only until the output has flipped.
+- At the next reset, e rises early and reconnects sb to the set path's discharged cascode. The
+  window pair wq/wm (gates q and m) holds sb at v66 from the moment q falls until m rises, so
+  pu stays off while the reset path pulls q down.
+- sr and rr charge the source of each nfet cascode to one threshold below v33 while its path
+  is off, so those nodes are charged from v33 and not from v66.
 
-Neither shifter draws static current from v66 (design review B1). Its mean current from v66 is
-high, because the pull-down of each side fights the latch pfet of the other while it switches.
+No device that drives hard ever opposes another. When the reset path pulls q down, pu is off
+and only the keeper kq (0.42 um, 2 um long) holds q. When the set path pulls sb down, only the
+keeper ks (0.42 um, 4 um long, gate on v33) holds sb. When pu lifts q, the reset path is off and
+nothing opposes it. At full gate drive ks carries 5 to 14 uA and kq 10 to 30 uA (ss_hot to
+ff_cold), against paths that sink a few hundred microamperes, and only until their node has
+flipped.
+
+The state of the cell follows its input at every operating point, so there is no first edge to
+win. With the input high, nothing pulls q down while pu, or kq once m is low, pulls it up, so q
+can only settle at v66 and gp at v66. With the input low, the reset path holds q at its low
+level. The only memory is sb, which is at v66 whenever its path is idle. With vdd absent, ls_3v3
+holds the input at v33, so gp sits at v66 and P0 is off from the first moment the rails are up.
+
+Neither state draws current from v66. In each state the active path has pulled its node to the
+cut-off of its pfet cascode and stops conducting, and every keeper and restore device sits
+between two nodes at the same voltage. The bias branch draws 12 uA from v33 at tt and 24 uA at
+ff_cold in both states (dc runs of bs at its bias level).
+
+Every device is sized for the least charge from v66 that still meets the pulse row at ss_hot.
+The pfet cascodes and pu sit in the v66 n-well, and the D66 nfets (sx, en, mn, on) in a p-well
+on v33, so no device has a well of its own. The gate of sp and rp sees v66 minus bias. That is the
+cell's least stress margin, 0.27 V (5.23 V gate to bulk on sp at ss, -40 C and the high
+supplies). If v33 collapsed while the input was low, bias would follow v33 down and the margin
+would shrink further, and no powerup sequence does that.
+
+====== ======== ========= ============ ========================================
+device type     W um      L um         function
+====== ======== ========= ============ ========================================
+ip, in pfet,    1.5, 1.5  0.5          input inverter, in to inb
+       nfet
+bk     pfet     4.0       0.5          bias diode from v33
+bs     nfet     0.42      8            bias sink
+bc     pfet     4.0       2            bias decoupling to v33
+sn     nfet     1.5       0.5          set switch, gate in
+sc     nfet     1.5       0.5          set nfet cascode, gate v33
+sp     pfet     1.5       0.5          set pfet cascode, gate bias
+sx     nfet     1.7       0.5          set cut-off, gate e, in the D66 p-well
+sr     nfet     1.0       0.5          charges node s1 while the set path is off
+rn     nfet     1.0       0.5          reset switch, gate inb
+rc     nfet     1.45      0.5          reset nfet cascode, gate v33
+rp     pfet     2.5       0.5          reset pfet cascode, gate bias
+rr     nfet     0.6       0.5          charges node r1 while the reset path is off
+pu     pfet     3.0       0.5          lifts q, gate sb
+wq, wm pfet     1.0, 1.0  0.5          hold sb at v66 while q falls and m has not risen
+ho     pfet     0.6       0.5          pulls sb to gp while m is low
+ks     pfet     0.42      4            keeper of sb
+kq     pfet     0.42      2            keeper of q, gate m
+ep, en pfet,    1.0, 0.42 0.5          fast inverter q to e
+       nfet
+mp, mn pfet,    1.0, 0.5  0.5          inverter q to m
+       nfet
+op, on pfet,    2.8, 2.0  0.5          output inverter m to gp
+       nfet
+====== ======== ========= ============ ========================================
+
+The cell has 26 devices with 42.6 um of gate width. Its layout is not drawn yet. In the present
+one-row generator, with every device in its own guard ring, it would take about 130 um by 24 um,
+about 3100 um2, against its 2500 um2 allocation, so the layout needs two rows (D33 devices
+under the D66 domain) or fewer devices.
+
+Schematic figures of ls_6v6
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These come from ``signoff sim signoff/gate_channel.toml ls_6v6 --corner C --schematic --samples 0``
+for C in tt, ss_hot and ff_cold, on the schematic of this cell with the ls_3v3 of commit 493aea1,
+before layout. Each run also covers the rows at -40 C, at 125 C with the low supplies and at the
+high supplies, so ss at -40 C is ss_hot's -40 C run and ff at 125 C with the low supplies is
+ff_cold's. Delays run from ls_3v3's output to gp, the pair delays from the D18 input. The offset
+is gp's low time minus the D18 width at 1.5 ns, and the error is the largest departure from it
+over 0.6 to 2.0 ns. Extraction will add wiring capacitance, so the v66 current in particular
+will rise.
+
+=================== ====== ====== ====== ========= ====== ====== ====== ======
+condition           fall   rise   spread pair      i66    offset error  stress
+                    ns     ns     ns     ns        uA     ns     ns     V
+=================== ====== ====== ====== ========= ====== ====== ====== ======
+tt                  0.64   0.81   +0.17  0.97/1.14 25.1   0.15   0.047  0.81
+ss_hot              0.93   1.18   +0.25  1.41/1.64 22.2   0.19   0.099  1.32
+ff_cold             0.47   0.59   +0.13  0.71/0.84 27.7   0.13   0.026  0.35
+ss, -40 C           0.70   0.90   +0.20  1.19/1.26 21.1   0.04   0.088  1.03
+ff, 125 C, low      0.76   0.95   +0.19  1.13/1.35 22.9   0.19   0.062  1.40
+ss, -40 C, high     0.55   0.70   +0.14  0.84/0.98 27.7   0.12   0.038  0.27
+ff, 125 C, high     0.64   0.79   +0.15  0.92/1.11 29.2   0.18   0.048  0.64
+tt, -40 C           0.56   0.71   +0.15  0.87/1.00 24.7   0.12   0.040  0.69
+tt, 125 C, high     0.69   0.86   +0.16  1.00/1.20 29.3   0.18   0.053  0.60
+limit               2.5    2.5    0.5             30            0.15   0
+=================== ====== ====== ====== ========= ====== ====== ====== ======
+
+gp sits at v66 at the operating point in every run (gp_idle_drop_v below 1 mV), its first edge
+is within 10 ps of the timed one, and gp reaches v33 and v66 within 0.01 V. The static v66
+currents with the input high and low are below 3 nA. Every 0.6 ns pulse reaches gp at every
+corner. The least stress margin, 0.27 V, is the gate of sp at ss, -40 C and the high supplies.
+
+The chain bench in the same runs (``signoff sim signoff/gate_channel.toml chain --corner C
+--schematic --samples 0``) gives, for its first cycle after the operating point and for the
+least of its four cycles alike: swing 6.70 V, slews 10.4 and 10.1 V/ns at tt; 6.03 V, 6.63 and
+6.27 V/ns at ss_hot; 6.03 V, 8.63 and 9.30 V/ns at ss, -40 C; 7.37 V, 15.7 and 14.3 V/ns at
+ff_cold. The first cycle starts from the operating point with the inputs idle, because the
+powerup sequences bring the rails up with vdd absent and vdd up with the inputs idle, and both
+shifters follow their inputs at every operating point. The chain's v66 current, stack
+included, is 127 uA at ss_hot and 156 uA at ff_cold (stretch row, still open).
 
 Delay budget
 ------------
@@ -100,11 +204,13 @@ Benches
 -------
 
 The ls_3v3 bench drives two pulses at f_clk into the gate of a 9 um N0, then lets vdd fall with
-the input low and the rails up. The ls_6v6 bench drives two pulses into the gate of a 27 um P0,
-then holds the input low for a period and high. The steady v66 currents come from the operating
-point, of the main instance with its input low and of a second instance with its input tied
-high.
-Delays are taken on the second pulse. Each one runs from the input's midpoint to the output's
+the input low and the rails up. The ls_6v6 bench drives low-going charge pulses at the D18
+input of an ls_3v3, whose output drives ls_6v6 into P0 of hv_stack with c_spad plus c_pad on
+cath, while a second ls_3v3 opens N0 for 6.5 ns from the same edges. Four 3.0 ns pulses come
+first, then one pulse a cycle from 0.6 to 2.0 ns in 0.1 ns steps. ls_6v6 has its own v66 source,
+so i66_ua is its mean current over three cycles. The steady v66 currents come from the operating
+point with the D18 input high and then held low.
+Delays are taken on the second pulse (benches/pair_measure.spice for ls_6v6). Each one runs from the input's midpoint to the output's
 midpoint, and each midpoint lies halfway between that signal's own levels across the edge, read
 in the same run just before the pulse, before its falling edge and before the next pulse. No
 threshold is a fixed fraction of a supply, so a shifter whose levels sit inside its rails is
