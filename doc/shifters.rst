@@ -188,6 +188,13 @@ powerup sequences bring the rails up with vdd absent and vdd up with the inputs 
 shifters follow their inputs at every operating point. The chain's v66 current, stack
 included, is 127 uA at ss_hot and 156 uA at ff_cold (stretch row, still open).
 
+The powerup bench (``signoff sim signoff/gate_channel.toml powerup --corner tt --schematic
+--samples 0``) meets its rows at tt, but at -40 C and the high supplies its margin is 5 mV: while
+v33 collapses under the held v66, bias follows v33 down and the gate of sp reaches 5.495 V to
+its v66 bulk. The ss and ff runs of that row were not made. This is the open case of the cell;
+an n-well of its own for sp and rp, tied to their sources, or a bias that stays above v66 minus
+5.5 V, would mend it.
+
 Delay budget
 ------------
 
