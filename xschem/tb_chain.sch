@@ -43,16 +43,28 @@ C {vsource.sym} -300 0 0 0 {name=Vv33 value="\{v33\}"}
 C {lab_pin.sym} -300 -30 0 0 {name=l28 lab=v33}
 C {lab_pin.sym} -300 30 0 0 {name=l29 lab=0}
 C {vsource.sym} -200 0 0 0 {name=Vv66 value="\{v66\}"}
-C {lab_pin.sym} -200 -30 0 0 {name=l30 lab=v66}
+C {lab_pin.sym} -200 -30 0 0 {name=l30 lab=rail}
 C {lab_pin.sym} -200 30 0 0 {name=l31 lab=0}
-C {vsource.sym} -400 300 0 0 {name=Vwinb value="pulse(\{vdd\} 0 \{t_start\} \{t_edge\} \{t_edge\} \{t_window - t_edge\} \{1/f_clk\})"}
+C {res.sym} -200 -150 0 0 {name=Rrail value="\{r_rail\}" m=1}
+C {lab_pin.sym} -200 -180 0 0 {name=l300 lab=v66}
+C {lab_pin.sym} -200 -120 0 0 {name=l301 lab=rail}
+C {capa.sym} -100 -150 0 0 {name=Crail m=1 value="\{c_rail\}"}
+C {lab_pin.sym} -100 -180 0 0 {name=l302 lab=v66}
+C {lab_pin.sym} -100 -120 0 0 {name=l303 lab=0}
+C {vsource.sym} -400 300 0 0 {name=Vwinb value="pulse(\{vdd\} 0 \{t_first\} \{t_edge\} \{t_edge\} \{t_window - t_edge\} \{1/f_clk\})"}
 C {lab_pin.sym} -400 270 0 0 {name=l32 lab=winb}
 C {lab_pin.sym} -400 330 0 0 {name=l33 lab=0}
-C {vsource.sym} -300 300 0 0 {name=Vchgb value="pulse(\{vdd\} 0 \{t_start\} \{t_edge\} \{t_edge\} \{t_charge\} \{1/f_clk\})"}
+C {vsource.sym} -300 300 0 0 {name=Vchgb value="pulse(\{vdd\} 0 \{t_first\} \{t_edge\} \{t_edge\} \{t_charge\} \{1/f_clk\})"}
 C {lab_pin.sym} -300 270 0 0 {name=l34 lab=chgb}
 C {lab_pin.sym} -300 330 0 0 {name=l35 lab=0}
 C {code_shown.sym} -400 -450 0 0 {name=stimulus only_toplevel=true value="* The window pulse opens N0 for t_window; the charge pulse, driven from the same edge, holds P0 on
-.param t_start=1n t_edge=0.1n t_charge=3n t_window=6.5n
+.param t_first=1n t_edge=0.1n t_charge=3n t_window=6.5n
+* The four measured cycles start at t_start, a whole number of cycles after the first edge.
+.param t_start=\{t_first\}
+* The rail model is one channel's share of a rail that drops 0.3 V at 0.7 mA for nine channels
+* (3.87 kohm), with the channel's 8 pF of decoupling. The rail rows set r_rail to 3870 and start
+* measuring after 15 cycles, six time constants of the rail; the other rows keep v66 stiff.
+.param r_rail=1m c_rail=8p
 .tran 20p \{t_start + 4/f_clk + 0.1n\} 0 20p
 .include ../../benches/stack_measure.spice
 .control
@@ -62,10 +74,18 @@ meas tran i_v66 avg i(vv66) from=t0 to=t1
 let i66_ua = -i_v66 * 1e6
 print i66_ua
 
+* least slew of both edges, for the rail rows
+if slew_rise_vns < slew_fall_vns
+  let slew_least_vns = slew_rise_vns
+else
+  let slew_least_vns = slew_fall_vns
+end
+print slew_least_vns
+
 * first cycle after the operating point, with the inputs idle as after the powerup sequences
-let t_lo = $&m_start - 1p
-let t_hi = $&m_start + $&m_window - 1p
-let t_next = $&m_start + $&m_period - 1p
+let t_lo = $&m_first - 1p
+let t_hi = $&m_first + $&m_window - 1p
+let t_next = $&m_first + $&m_period - 1p
 let first_lo = -1e30
 let first_hi = -1e30
 let first_next = -1e30
@@ -101,4 +121,5 @@ else
   print slew_fall_first_vns
 end
 .endc
+.csparam m_first=\{t_first\}
 .include ../../benches/stress_save.spice"}
