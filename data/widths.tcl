@@ -29,10 +29,10 @@ set widths {
         mi 0.42
     }
     ls_6v6 {
-        ip 1.5
-        in 1.5
-        jp 1.0
-        jn 1.0
+        ip 4.0
+        in 2.0
+        jp 2.0
+        jn 1.5
         bk 4.0
         bs 0.42
         bc 4.0
@@ -48,7 +48,7 @@ set widths {
         rr 0.6
         pu 3.0
         kq 0.42
-        hu 1.5
+        hu 4.0
         ku 0.42
         op 2.8
         on 2.0

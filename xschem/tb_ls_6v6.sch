@@ -42,13 +42,22 @@ C {lab_pin.sym} -400 30 0 0 {name=l27 lab=0}
 C {vsource.sym} -300 0 0 0 {name=Vv33 value="\{v33\}"}
 C {lab_pin.sym} -300 -30 0 0 {name=l28 lab=v33}
 C {lab_pin.sym} -300 30 0 0 {name=l29 lab=0}
-C {vsource.sym} -200 0 0 0 {name=Vv66 value="\{v66\}"}
+C {vsource.sym} -200 0 0 0 {name=Vv66 value=0}
 C {lab_pin.sym} -200 -30 0 0 {name=l30 lab=v66}
-C {lab_pin.sym} -200 30 0 0 {name=l31 lab=0}
-C {vsource.sym} -100 0 0 0 {name=Vv66s value="\{v66\}"}
+C {lab_pin.sym} -200 30 0 0 {name=l31 lab=v66r}
+C {vsource.sym} -100 0 0 0 {name=Vv66s value=0}
 C {lab_pin.sym} -100 -30 0 0 {name=l32 lab=v66s}
-C {lab_pin.sym} -100 30 0 0 {name=l33 lab=0}
-C {vsource.sym} -400 300 0 0 {name=Vwinb value="pulse(\{vdd\} 0 \{t_start\} \{t_edge\} \{t_edge\} \{t_window - t_edge\} \{1/f_clk\})"}
+C {lab_pin.sym} -100 30 0 0 {name=l33 lab=v66r}
+C {vsource.sym} 0 -200 0 0 {name=Vrail value="\{v66\}"}
+C {lab_pin.sym} 0 -230 0 0 {name=l904 lab=rail}
+C {lab_pin.sym} 0 -170 0 0 {name=l905 lab=0}
+C {res.sym} -200 -200 0 0 {name=Rrail value="\{r_rail\}" m=1}
+C {lab_pin.sym} -200 -230 0 0 {name=l906 lab=v66r}
+C {lab_pin.sym} -200 -170 0 0 {name=l907 lab=rail}
+C {capa.sym} -100 -200 0 0 {name=Crail m=1 value="\{c_rail\}"}
+C {lab_pin.sym} -100 -230 0 0 {name=l908 lab=v66r}
+C {lab_pin.sym} -100 -170 0 0 {name=l909 lab=0}
+C {vsource.sym} -400 300 0 0 {name=Vwinb value="pulse(\{vdd\} 0 \{t_first\} \{t_edge\} \{t_edge\} \{t_window - t_edge\} \{1/f_clk\})"}
 C {lab_pin.sym} -400 270 0 0 {name=l34 lab=winb}
 C {lab_pin.sym} -400 330 0 0 {name=l35 lab=0}
 C {vsource.sym} -300 300 0 0 {name=Vd18 value="pwl(0 \{vdd\} \{t_start + 0/f_clk\} \{vdd\} \{t_start + 0/f_clk + t_edge\} 0 \{t_start + 0/f_clk + t_charge\} 0
@@ -72,15 +81,23 @@ C {vsource.sym} -300 300 0 0 {name=Vd18 value="pwl(0 \{vdd\} \{t_start + 0/f_clk
 + \{t_start + 17/f_clk + 1.9n + t_edge\} \{vdd\} \{t_start + 18/f_clk\} \{vdd\} \{t_start + 18/f_clk + t_edge\} 0 \{t_start + 18/f_clk + 2.0n\} 0
 + \{t_start + 18/f_clk + 2.0n + t_edge\} \{vdd\})"}
 C {lab_pin.sym} -300 270 0 0 {name=l900 lab=d18}
-C {lab_pin.sym} -300 330 0 0 {name=l901 lab=hold}
+C {lab_pin.sym} -300 330 0 0 {name=l901 lab=s18}
+C {vsource.sym} 100 -200 0 0 {name=Vsettle value="pulse(0 \{-vdd * (n_settle > 0)\} \{t_first\} \{t_edge\} \{t_edge\} \{t_charge - t_edge\} \{1/f_clk\} \{max(n_settle, 1)\})"}
+C {lab_pin.sym} 100 -230 0 0 {name=l910 lab=s18}
+C {lab_pin.sym} 100 -170 0 0 {name=l911 lab=hold}
 C {vsource.sym} -200 300 0 0 {name=Vhold value=0}
 C {lab_pin.sym} -200 270 0 0 {name=l902 lab=hold}
 C {lab_pin.sym} -200 330 0 0 {name=l903 lab=0}
 C {code_shown.sym} -400 -650 0 0 {name=stimulus only_toplevel=true value="* Four charge pulses of t_charge, then one a cycle from 0.6 to 2.0 ns wide in 0.1 ns steps, each
 * width at the midpoint of d18's own edges; the window pulse opens N0 for t_window from the same edges.
-* vv66 feeds ls_6v6 alone, so its current is the cell's; the stack has its own v66s. vhold takes
+* vv66 feeds ls_6v6 alone, so its current is the cell's; vv66s feeds the stack. vhold takes
 * d18 low for the last operating point.
-.param t_start=1n t_edge=0.1n t_charge=3n t_window=6.5n n_sweep=4
+.param t_first=1n t_edge=0.1n t_charge=3n t_window=6.5n n_sweep=4
+* Both draw from one channel's share of the rail (3.87 kohm, 8 pF) in the rail rows, which also set
+* t_start 15 cycles after the first edge. vsettle sends t_charge pulses until then, so that the rail
+* has settled; the other rows keep v66 stiff and start at the first edge.
+.param t_start=\{t_first\} r_rail=1m c_rail=8p
+.param n_settle=\{floor((t_start - t_first) * f_clk + 0.5)\}
 .tran 20p \{t_start + 19/f_clk + 1n\} 0 20p
 .include ../../benches/pair_measure.spice
 .include ../../benches/stress_save.spice

@@ -98,6 +98,13 @@ let i66_vdd_off_ua = i66_off * 1e6
 let cath_vdd_off_v = cath_off
 print i66_vdd_off_ua
 print cath_vdd_off_v
+meas tran cath_up max v(cath) from=0 to=1.5u
+let gp_drive = v(v66) - v(gp)
+meas tran gp_up max gp_drive from=0 to=1.5u
+let cath_up_max_v = cath_up
+let gp_drive_up_max_v = gp_up
+print cath_up_max_v
+print gp_drive_up_max_v
 .endc
 .include ../../benches/stress_save.spice"}
 C {vsource.sym} 1100 300 0 0 {name=Vpon value="pwl(0 1 4.8u 1 4.801u 0 6u 0 6.001u 1 7.2u 1 7.201u 0)"}
