@@ -68,132 +68,226 @@ v66     supply           6.6 V rail
 vss     supply           ground
 ======= ========= ====== ================================================
 
-The cell has two pull-down paths from D33 into D66, each a switch, an nfet cascode with its gate
-on v33 and a pfet cascode whose gate sits on node bias, one pfet threshold below v33 (the diode
-bk against the long nfet bs, with bc as its decoupling). Because bias is below v33, each path
-pulls its node to within about 0.3 V of v33, so every D66 gate that it drives is fully off.
+The cell is non-inverting: a low input puts gp on v33 and turns P0 on, and a high input puts gp
+on v66. Two inverters on v33 make inb (ip, in) and ins (jp, jn) from the input. Two pull-down
+paths reach from D33 into D66. Each has a switch, an nfet cascode with its gate on v33 and a pfet
+cascode whose gate sits on node bias, one pfet threshold below v33 (the diode bk against the
+long nfet bs, with bc as decoupling). Because bias is below v33, a path pulls its D66 node to
+about 0.4 V below v33 (2.9 V at tt), so every D66 gate that it drives is fully switched.
 
-- The reset path (rn, rc, rp) runs while the input is low and pulls node q down. q drives the
-  inverter mp/mn into node m, and m drives the output inverter op/on into gp, so gp falls.
-- The set path (sn, sc, sp) runs while the input is high and pulls node sb down through sx.
-  sb is the gate of pu, which lifts q to v66, so m falls and gp rises.
-- The fast inverter ep/en turns q into node e, the gate of sx. Once q has risen, e falls, sx lets
-  go of sb, and ho pulls sb back to v66 from gp, so pu turns off again. The set path therefore
-  drives pu only until the output has flipped.
-- At the next reset, e rises early and reconnects sb to the set path's discharged cascode. The
-  window pair wq/wm (gates q and m) holds sb at v66 from the moment q falls until m rises, so
-  pu stays off while the reset path pulls q down.
-- sr and rr charge the source of each nfet cascode to one threshold below v33 while its path
-  is off, so those nodes are charged from v33 and not from v66.
+- The set path (sn, sc, sp, then sh) runs while ins is high and pulls q down. q drives the
+  output inverter op/on, so gp rises to v66. sh has its gate on v66, so s3 stays one nfet
+  threshold below v66.
+- The reset path (rn, rc, rp, then rx) runs while inb is high and pulls ub down. ub is the gate
+  of pu, which lifts q to v66, so gp falls to v33. rx has its gate on gp, so the reset path lets
+  go of ub as soon as gp has fallen, and hu (gate gp) pulls ub back to v66, which turns pu off.
+- sr and rr charge s1 and r1 to one threshold below v33 while their path is off, so those nodes
+  are charged from v33 and not from v66.
 
-No device that drives hard ever opposes another. When the reset path pulls q down, pu is off
-and only the keeper kq (0.42 um, 2 um long) holds q. When the set path pulls sb down, only the
-keeper ks (0.42 um, 4 um long, gate on v33) holds sb. When pu lifts q, the reset path is off and
-nothing opposes it. At full gate drive ks carries 5 to 14 uA and kq 10 to 30 uA (ss_hot to
-ff_cold), against paths that sink a few hundred microamperes, and only until their node has
-flipped.
+No device that drives hard ever opposes another. When the set path pulls q down, pu is off
+because ub sits at v66, and only the keeper kq (0.42 um, 2 um long, gate gp) holds q until gp
+has risen. When the reset path pulls ub down, hu is off because gp is high, and only the keeper
+ku (0.42 um, 4 um long, gate on v33) holds ub. When pu lifts q, the set path is off and nothing
+opposes it. By the device table, kq carries about 17 uA and ku about 8 uA at full drive at tt,
+against paths that sink a few hundred, and only until their node has flipped.
 
-The state of the cell follows its input at every operating point, so there is no first edge to
-win. With the input high, nothing pulls q down while pu, or kq once m is low, pulls it up, so q
-can only settle at v66 and gp at v66. With the input low, the reset path holds q at its low
-level. The only memory is sb, which is at v66 whenever its path is idle. With vdd absent, ls_3v3
-holds the input at v33, so gp sits at v66 and P0 is off from the first moment the rails are up.
+Neither state draws current from v66. With the input high, the set path holds q at the cut-off
+of sp and every pull-up of q is off. With the input low, rx is off, hu and ku hold ub at v66, and
+kq holds q at v66. The static v66 current is at most 0.08 uA in either state at every corner
+(rows ls6_i66_static_high and ls6_i66_static_low).
 
-Neither state draws current from v66. In each state the active path has pulled its node to the
-cut-off of its pfet cascode and stops conducting, and every keeper and restore device sits
-between two nodes at the same voltage. The bias branch draws 12 uA from v33 at tt and 24 uA at
-ff_cold in both states (dc runs of bs at its bias level).
+The cell's state follows its input at every operating point, so the first edge needs no
+special case. With the input high, only the set path acts on q. With the input low, the reset
+path acts until gp is low and then stops. The bench checks that gp sits at v66 before the first
+pulse and that the first edge is timed like the later ones (rows ls6_first_edge).
 
-Every device is sized for the least charge from v66 that still meets the pulse row at ss_hot.
-The pfet cascodes and pu sit in the v66 n-well, and the D66 nfets (sx, en, mn, on) in a p-well
-on v33, so no device has a well of its own. The gate of sp and rp sees v66 minus bias. That is the
-cell's least stress margin, 0.27 V (5.23 V gate to bulk on sp at ss, -40 C and the high
-supplies). If v33 collapsed while the input was low, bias would follow v33 down and the margin
-would shrink further, and no powerup sequence does that.
+sp and rp sit in n-wells of their own, tied to their sources s3 and r3, so their gate-to-bulk
+voltage is s3 or r3 minus bias and not v66 minus bias. sh and rx keep s3 and r3 one threshold
+below v66. If v33 collapses under a held v66 and bias follows it down, the gate of sp therefore
+keeps a margin of 0.70 V (row stress_powerup_hot_supplies, ss, 125 C, high supplies). Each own
+n-well can rise above v33, so it sits inside its own p+ ring on vss, as does the deep n-well of the
+D66 devices.
 
-====== ======== ========= ============ ========================================
-device type     W um      L um         function
-====== ======== ========= ============ ========================================
-ip, in pfet,    1.5, 1.5  0.5          input inverter, in to inb
+The set switch sn is driven from the second inverter, so sn and rn see complementary edges from
+the two inverters and not the input's own edge. Input edges much slower than the bench's 0.1 ns
+were not simulated on this cell. In the channel only the power-up ramps are that slow, and
+there ls_3v3 holds the input at v33.
+
+While the rails rise from 0 with vdd absent, ls_3v3's output sits at 0.3 to 0.5 V until its
+detector latches at v33 of about 1.8 V, so inb stays near 0.1 to 0.8 V and rn stays off. gp
+then follows v66 to within 0.33 V (row powerup_up_gp), so P0 stays off. cath still rises to 0.20
+to 0.39 V (row powerup_up_cath, open). pm follows v66 at about 80 % through its junctions with
+the v66 well, P1 (gate on v33) passes it to cath, and N0 is off until the detector has latched.
+An ls_3v3 that held gn on v33 from v33 = 0 would start N0 at v33 of about 0.9 V, when cath is
+already at 0.17 V (ss, -40 C, high supplies), so the mend is the rail's start-up, which must hold
+v66 until v33 is up.
+
+====== ======== ======== ===== ===========================================
+device type     W um     L um  function
+====== ======== ======== ===== ===========================================
+ip, in pfet,    4.0, 2.0 0.5   inverter, in to inb
        nfet
-bk     pfet     4.0       0.5          bias diode from v33
-bs     nfet     0.42      8            bias sink
-bc     pfet     4.0       2            bias decoupling to v33
-sn     nfet     1.5       0.5          set switch, gate in
-sc     nfet     1.5       0.5          set nfet cascode, gate v33
-sp     pfet     1.5       0.5          set pfet cascode, gate bias
-sx     nfet     1.7       0.5          set cut-off, gate e, in the D66 p-well
-sr     nfet     1.0       0.5          charges node s1 while the set path is off
-rn     nfet     1.0       0.5          reset switch, gate inb
-rc     nfet     1.45      0.5          reset nfet cascode, gate v33
-rp     pfet     2.5       0.5          reset pfet cascode, gate bias
-rr     nfet     0.6       0.5          charges node r1 while the reset path is off
-pu     pfet     3.0       0.5          lifts q, gate sb
-wq, wm pfet     1.0, 1.0  0.5          hold sb at v66 while q falls and m has not risen
-ho     pfet     0.6       0.5          pulls sb to gp while m is low
-ks     pfet     0.42      4            keeper of sb
-kq     pfet     0.42      2            keeper of q, gate m
-ep, en pfet,    1.0, 0.42 0.5          fast inverter q to e
+jp, jn pfet,    2.0, 1.5 0.5   inverter, inb to ins
        nfet
-mp, mn pfet,    1.0, 0.5  0.5          inverter q to m
+bk     pfet     4.0      0.5   bias diode from v33
+bs     nfet     0.42     8     bias sink
+bc     pfet     4.0      2     bias decoupling to v33
+sn     nfet     1.5      0.5   set switch, gate ins
+sc     nfet     1.45     0.5   set nfet cascode, gate v33
+sp     pfet     2.5      0.5   set pfet cascode, gate bias, own n-well on s3
+sh     nfet     2.5      0.5   set top cascode, gate v66, q to s3
+sr     nfet     0.6      0.5   charges s1 while the set path is off
+rn     nfet     1.0      0.5   reset switch, gate inb
+rc     nfet     1.5      0.5   reset nfet cascode, gate v33
+rp     pfet     1.5      0.5   reset pfet cascode, gate bias, own n-well on r3
+rx     nfet     1.7      0.5   reset cut-off, gate gp, ub to r3
+rr     nfet     0.6      0.5   charges r1 while the reset path is off
+pu     pfet     3.0      0.5   lifts q, gate ub
+hu     pfet     4.0      0.5   restores ub once gp is low
+ku     pfet     0.42     4     keeper of ub, gate v33
+kq     pfet     0.42     2     keeper of q, gate gp
+op, on pfet,    2.8, 2.0 0.5   output inverter, q to gp
        nfet
-op, on pfet,    2.8, 2.0  0.5          output inverter m to gp
-       nfet
-====== ======== ========= ============ ========================================
+====== ======== ======== ===== ===========================================
 
-The cell has 26 devices with 42.6 um of gate width. Its layout is not drawn yet. In the present
-one-row generator, with every device in its own guard ring, it would take about 130 um by 24 um,
-about 3100 um2, against its 2500 um2 allocation, so the layout needs two rows (D33 devices
-under the D66 domain) or fewer devices.
+The cell has 23 devices with 45.4 um of gate width. Every device is a g5v0d10v5 transistor. The
+D66 nfets (sh, rx, on) sit in a p-well on v33 inside the deep n-well, whose n-well is on v66.
 
-Schematic figures of ls_6v6
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Layout
+~~~~~~
 
-These come from ``signoff sim signoff/gate_channel.toml ls_6v6 --corner C --schematic --samples 0``
-for C in tt, ss_hot and ff_cold, on the schematic of this cell with the ls_3v3 of commit 493aea1,
-before layout. Each run also covers the rows at -40 C, at 125 C with the low supplies and at the
-high supplies, so ss at -40 C is ss_hot's -40 C run and ff at 125 C with the low supplies is
-ff_cold's. Delays run from ls_3v3's output to gp, the pair delays from the D18 input. The offset
-is gp's low time minus the D18 width at 1.5 ns, and the error is the largest departure from it
-over 0.6 to 2.0 ns. Extraction will add wiring capacitance, so the v66 current in particular
-will rise.
+The layout generator (layout/ls_6v6.tcl, on the two-row generator layout/tworow.tcl) places the
+D33 devices in a bottom row and the D66 devices, the own n-wells of sp and rp and the nfet
+cascodes in a top row. Every device is a Magic generator cell with its own guard ring, and each
+terminal rises on metal3 to metal2 tracks between the rows. The cell is 68.1 um wide and
+34.4 um high, 2344 um2 against its 2500 um2 allocation (row ls6_area). DRC, LVS and extraction
+are clean (``signoff run signoff/gate_channel.toml --only drc,lvs,pex`` at commit 5976565). The
+guard ring check counts the deep n-well and the n-wells on s3 and r3, each inside a p+ ring on
+vss.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+These come from ``signoff sim signoff/gate_channel.toml ls_6v6 --corner C --samples 0`` for C in
+tt, ss_hot and ff_cold at commit 5976565, on the extracted cells (capacitance only), with the
+ls_3v3 of the same commit as driver and hv_stack as load. Each run covers the rows at -40 C, at
+125 C with the low supplies and at the high supplies, so ss at -40 C is ss_hot's -40 C run and ff
+at 125 C is ff_cold's. Delays run from ls_3v3's output to gp, the pair delays from the D18 input.
+The offset is gp's low time minus the D18 width at 1.5 ns, and the error is the largest
+departure from it over 0.6 to 2.0 ns.
 
 =================== ====== ====== ====== ========= ====== ====== ====== ======
 condition           fall   rise   spread pair      i66    offset error  stress
                     ns     ns     ns     ns        uA     ns     ns     V
 =================== ====== ====== ====== ========= ====== ====== ====== ======
-tt                  0.64   0.81   +0.17  0.97/1.14 25.1   0.15   0.047  0.81
-ss_hot              0.93   1.18   +0.25  1.41/1.64 22.2   0.19   0.099  1.32
-ff_cold             0.47   0.59   +0.13  0.71/0.84 27.7   0.13   0.026  0.35
-ss, -40 C           0.70   0.90   +0.20  1.19/1.26 21.1   0.04   0.088  1.03
-ff, 125 C, low      0.76   0.95   +0.19  1.13/1.35 22.9   0.19   0.062  1.40
-ss, -40 C, high     0.55   0.70   +0.14  0.84/0.98 27.7   0.12   0.038  0.27
-ff, 125 C, high     0.64   0.79   +0.15  0.92/1.11 29.2   0.18   0.048  0.64
-tt, -40 C           0.56   0.71   +0.15  0.87/1.00 24.7   0.12   0.040  0.69
-tt, 125 C, high     0.69   0.86   +0.16  1.00/1.20 29.3   0.18   0.053  0.60
-limit               2.5    2.5    0.5             30            0.15   0
+tt                  1.10   1.07   -0.03  1.58/1.58 41.4   -0.02  0.086  1.54
+ss_hot              1.56   1.58   +0.02  2.27/2.30 37.0   -0.06  0.100  2.00
+ff_cold             0.81   0.82   +0.01  1.15/1.19 46.4   +0.04  0.048  1.17
+ss, -40 C           1.18   1.17   -0.01  1.90/1.74 34.9   -0.21  0.118  1.86
+ff, 125 C, low      1.30   1.34   +0.03  1.85/1.94 38.6   +0.04  0.095
+ss, -40 C, high     0.94   0.89   -0.05  1.36/1.33 45.0   -0.04  0.056  1.14
+ff, 125 C, high     1.09   1.11   +0.01  1.50/1.60 49.4   +0.07  0.092  1.31
+tt, -40 C           0.96   0.93   -0.03  1.41/1.38 40.6   -0.04  0.072  1.51
+tt, 125 C, high     1.19   1.15   -0.03  1.63/1.68 48.9   +0.02  0.093  1.31
+limit               2.5    2.5    0.5              30            0.15   0
 =================== ====== ====== ====== ========= ====== ====== ====== ======
 
-gp sits at v66 at the operating point in every run (gp_idle_drop_v below 1 mV), its first edge
-is within 10 ps of the timed one, and gp reaches v33 and v66 within 0.01 V. The static v66
-currents with the input high and low are below 3 nA. Every 0.6 ns pulse reaches gp at every
-corner. The least stress margin, 0.27 V, is the gate of sp at ss, -40 C and the high supplies.
+Every delay, spread, pulse and stress row is met, and gp reaches v33 and v66 within 0.05 V.
+The v66 current is over its 30 uA limit at every corner, and the row stays open (see v66
+charge below). ff at 125 C with the low supplies has no stress row.
 
-The chain bench in the same runs (``signoff sim signoff/gate_channel.toml chain --corner C
---schematic --samples 0``) gives, for its first cycle after the operating point and for the
-least of its four cycles alike: swing 6.70 V, slews 10.4 and 10.1 V/ns at tt; 6.03 V, 6.63 and
-6.27 V/ns at ss_hot; 6.03 V, 8.63 and 9.30 V/ns at ss, -40 C; 7.37 V, 15.7 and 14.3 V/ns at
-ff_cold. The first cycle starts from the operating point with the inputs idle, because the
-powerup sequences bring the rails up with vdd absent and vdd up with the inputs idle, and both
-shifters follow their inputs at every operating point. The chain's v66 current, stack
-included, is 127 uA at ss_hot and 156 uA at ff_cold (stretch row, still open).
+On the rail model the bench runs a second time with v66 fed through 3.87 kohm with 8 pF, one
+channel's share of the rail, and times its pulses after 15 charges, once the rail has settled.
 
-The powerup bench (``signoff sim signoff/gate_channel.toml powerup --corner tt --schematic
---samples 0``) meets its rows at tt, but at -40 C and the high supplies its margin is 5 mV: while
-v33 collapses under the held v66, bias follows v33 down and the gate of sp reaches 5.495 V to
-its v66 bulk. The ss and ff runs of that row were not made. This is the open case of the cell;
-an n-well of its own for sp and rp, tied to their sources, or a bias that stays above v66 minus
-5.5 V, would mend it.
+=================== ====== ====== ====== ====== ====== ======
+condition           v66    fall   rise   spread i66    error
+                    drop V ns     ns     ns     uA     ns
+=================== ====== ====== ====== ====== ====== ======
+tt                  0.49   1.21   1.22   +0.01  33.4   0.119
+ss_hot              0.45   1.70   1.84   +0.14  29.6   0.356
+ff_cold             0.53   0.88   0.91   +0.04  37.6   0.070
+limit                                    0.5           0.15
+=================== ====== ====== ====== ====== ====== ======
+
+The spread is a gated row (ls6_delay_spread_rail) and is met. The pulse error on the rail is a
+stretch row (ls6_pulse_rail) and is missed at ss_hot. There the settled rail leaves about 2.5 V
+across D66, a 0.6 ns pulse comes out 0.39 ns longer than its input, the error falls to -0.11 ns
+at 1.1 ns, and pulses of 1.4 ns and more stay within 0.1 ns of their width. The cause within the
+cell was not isolated. The width trial in the next section shows the trade: narrower D66
+devices raise the error on the rail at tt from 0.12 to 0.28 ns, so the short pulses need wider
+devices, and with them more v66 charge than the i66 row allows.
+
+v66 charge
+~~~~~~~~~~
+
+Every node of D66 is charged from v66 once per cycle and discharged to v33 or ground. The
+table counts the charge at tt, 80 MHz, node by node, as C times the node's swing times f. The
+wiring is every capacitance of the node in the extracted netlist of commit 5976565. The gate and
+junction figures come from the device table for tt (data/devices, Devices): gates as W times the
+on-state gate capacitance per um, scaled by L / 0.5 um; drains and sources as W times the mean of
+the junction capacitance at 0 V and at reverse bias, plus the gate-drain overlap. A coupling
+capacitance between two D66 nodes is counted in both, because those nodes swing in opposite
+directions. The swings are read from the tt run above over the three cycles of the i66 window.
+
+============ ======= ====== ======== ====== ====== ====== =======
+node         wiring  gates  junction C      swing  charge current
+             fF      fF     fF       fF     V      fC     uA
+============ ======= ====== ======== ====== ====== ====== =======
+gp (out)     11.6    12.0   3.1      26.7   3.41   91     7.3
+q            11.2    7.9    3.9      22.9   3.65   84     6.7
+ub           8.6     4.8    4.0      17.4   2.90   50     4.0
+s3           8.2            3.3      11.5   2.58   30     2.4
+r3           7.5            2.1      9.6    2.64   26     2.0
+s2           4.3            2.6      6.9    5.49   38     3.0
+r2           3.7            2.0      5.7    5.66   32     2.6
+P0's gate    4.5     43.1            47.6   3.41   162    13.0
+total                                                     41.0
+============ ======= ====== ======== ====== ====== ====== =======
+
+The count gives 41.0 uA against 41.4 uA simulated (ls_6v6 bench, tt). P0's gate takes 13 uA and
+the cell's own nodes 28 uA, of which 55 fF of wiring carry about 14 uA. s3 and r3 include the
+own n-wells of sp and rp, and s2 and r2 swing from ground to 5.5 V because the pfet cascodes pass
+s3 and r3 fully. To meet 30 uA at ff_cold (46.4 uA), the cell's own nodes would have to carry
+about half their present charge. Narrower D66 devices do not get there: with hu, pu, sh, sp,
+rx and rp cut by 25 to 60 % (a trial of widths, not committed), i66 at tt fell only from 41.4 to
+39.9 uA, while the pulse error at 125 C with the low supplies rose to 0.37 ns and on the rail to
+0.28 ns. The row needs a layout with about half of the D66 wiring and cascode drains that stay
+near v33, and it stays open (signoff/pending).
+
+The same count for the chain bench at tt, where one v66 source feeds ls_6v6 and hv_stack, adds
+cath and pm. cath carries c_spad and c_pad (175 fF), 8.0 fF of wiring and the junctions of P1
+and N1 (15.8 fF) over a 6.69 V swing, which gives 106.4 uA. pm carries 11.5 fF of wiring and the
+junctions of P0 and P1 (23.0 fF) over 2.60 V, 7.2 uA. With P0's gate and the cell that makes
+154.6 uA against 162.1 uA simulated (chain bench, tt).
+
+Channel v66 current
+~~~~~~~~~~~~~~~~~~~
+
+The chain bench (``signoff sim signoff/gate_channel.toml chain --corner tt,ss_hot,ff_cold
+--samples 0`` at commit 5976565, extracted) gives the channel's v66 current, ls_6v6 and hv_stack
+with cath, and its output on a stiff rail and on the rail model. The first column of the rail
+model is the swing of the first timed cycle.
+
+=============== ====== ====== ====== ====== ====== ====== ====== ======
+condition       i66    swing  slew   stress i66    swing  first  slew
+                stiff  stiff  stiff  stiff  rail   rail   rail   rail
+                uA     V      V/ns   V      uA     V      V      V/ns
+=============== ====== ====== ====== ====== ====== ====== ====== ======
+tt              162.1  6.692  9.98   1.54   141.8  6.082  6.488  6.78
+ss_hot          146.0  6.022  6.16   2.00   127.4  5.467  5.838  4.26
+ff_cold         179.2  7.358  14.20  1.17   156.8  6.689  7.134  10.59
+ss, -40 C       142.2  6.022  8.57   1.86
+ss, -40 C, high 177.2  7.358  13.03  1.14
+ff, 125 C, high 183.9  7.355  9.80   1.31
+limit           77.8   6.0    5.0    0      77.8   6.0           5.0
+=============== ====== ====== ====== ====== ====== ====== ====== ======
+
+The slew is the lesser of the two edges, and the first cycle after the operating point gives
+the same swing and slews on the stiff rail. cath alone takes about 106 uA at tt, so even a cell
+that met its own 30 uA row would leave the chain above 77.8 uA; the stretch rows chain_i66 and
+chain_i66_rail stay open. On the rail model at ss_hot the swing (5.47 V) and the rising slew
+(4.26 V/ns) also miss their stretch rows, because the rail settles 0.45 V low and P0 charges cath
+from it through 3.87 kohm.
 
 Delay budget
 ------------
@@ -216,7 +310,9 @@ input of an ls_3v3, whose output drives ls_6v6 into P0 of hv_stack with c_spad p
 cath, while a second ls_3v3 opens N0 for 6.5 ns from the same edges. Four 3.0 ns pulses come
 first, then one pulse a cycle from 0.6 to 2.0 ns in 0.1 ns steps. ls_6v6 has its own v66 source,
 so i66_ua is its mean current over three cycles. The steady v66 currents come from the operating
-point with the D18 input high and then held low.
+point with the D18 input high and then held low. A second run feeds ls_6v6 and the stack from the rail
+model (r_rail 3.87 kohm, c_rail 8 pF): charge pulses of t_charge run from the first cycle, and
+the sequence above starts at t_start, 15 cycles later, once the rail has settled.
 Delays are taken on the second pulse (benches/pair_measure.spice for ls_6v6). Each one runs from the input's midpoint to the output's
 midpoint, and each midpoint lies halfway between that signal's own levels across the edge, read
 in the same run just before the pulse, before its falling edge and before the next pulse. No
@@ -228,7 +324,11 @@ post script.
 The chain bench drives the window pulse through ls_3v3 into gn, and the charge pulse, from the
 same clock edge, through ls_3v3 and ls_6v6 into gp, with hv_stack and c_spad plus c_pad as
 load. The charge pulse is 3.0 ns and the window pulse 6.5 ns wide, so that P0 is off before N0
-turns on at ss_hot.
+turns on at ss_hot. Its rail-model run has the same r_rail, c_rail and t_start.
+
+The powerup bench ramps v33 and v66 from 0 with vdd absent, then collapses v33 under the held
+v66, and runs the clock in bursts. It reads the peaks of cath and of v66 - gp over the ramp (rows
+powerup_up_cath and powerup_up_gp).
 
 Results
 -------
@@ -293,60 +393,16 @@ The static current is the sum of the operating points of two instances, one with
 and one with it high. The last column is the time from vdd reaching 0 V to the output coming
 within 0.1 V of v33. The ls_3v3 bench reads the output 4.5 ns after vdd reaches 0 V.
 
-The ls_6v6 rows come from ``signoff run signoff/gate_channel.toml`` in .ci/run on a clean clone
-of commit 8efcda8, extracted layouts with capacitance only.
+The figures of ls_6v6 and of the chain with it are in the ls_6v6 section above.
 
-============================== ========= ========= ========= ============
-figure                         tt        ss_hot    ff_cold   limit
-============================== ========= ========= ========= ============
-ls_6v6 delay, rising, ns       1.67      2.42      1.22      2.5
-ls_6v6 delay, falling, ns      1.02      1.47      0.74      2.5
-ls_6v6 gp low level, V         3.300     2.970     3.630     v33 + 0.05
-ls_6v6 gp high level, V        6.600     5.940     7.260     v66 - 0.05
-ls_6v6 v33 current, uA         16.0      12.0      22.6
-ls_6v6 v66 current, uA         124       112       139
-ls_6v6 static v66 current, nA  0.05      1.03      0.04      1000
-ls_6v6 stress margin, V        0.45      1.52      0.30      0
-============================== ========= ========= ========= ============
+The layouts of ls_3v3 and hv_stack are drawn by the row generator (layout/rowcell.tcl): every
+device is a Magic generator cell with its own guard ring, placed in a row by well, and each
+terminal rises on metal3 to one metal2 track per net above the row. ls_6v6 uses the two-row
+generator built on it. DRC, LVS and extraction are clean at commit 5976565.
 
-Supply currents are means over one cycle, with the load's gate charge included. The static v66
-current is the larger of the operating points with the input low and high, from a second
-instance whose input is tied to v33 (commit dc1d31e; the other figures are unchanged there).
-
-Chain, same run:
-
-===================== ========= ========= ========= ====================== =========
-figure                tt        ss_hot    ff_cold   tt, 30 samples (least)  limit
-===================== ========= ========= ========= ====================== =========
-swing_v               6.723     6.045     7.395     6.7232                  >= 6.0
-slew_rise_vns         10.46     6.60      16.06     10.42                   >= 5.0
-slew_fall_vns         9.82      6.06      13.99     9.78                    >= 5.0
-stress_margin_v       0.28      1.36      0.14      0.279                   >= 0
-i66_ua                251       226       276                               <= 77.8
-===================== ========= ========= ========= ====================== =========
-
-The v66 current is the stretch row's figure. The cathode alone takes about 92 uA at tt; the rest
-is ls_6v6, so the stretch row stays open (signoff/pending). The least stress margin of the chain
-is the gate oxide of ls_6v6's latch pfet at ff_cold (5.36 V against 5.5 V).
-
-In the run of commit 493aea1, with the present ls_3v3, the chain's swing at ss_hot is 6.031 V,
-its falling slew there 6.16 V/ns and its least stress margin 0.139 V at ff_cold. Every other
-chain figure of the table moved by less than 2 %.
-
-The layouts are drawn by the row generator (layout/rowcell.tcl): every device is a Magic
-generator cell with its own guard ring, placed in a row by well, and each terminal rises on
-metal3 to one metal2 track per net above the row. DRC and LVS are clean in both runs, and the
-ls_3v3 row below comes from the run of commit 493aea1 (1200 um2 allocated).
-
-====== ========== ========== =========
-cell   width um   height um  area um2
-====== ========== ========== =========
-ls_3v3 71.8       16.5       1185
-ls_6v6 135.2      23.9       3264
-====== ========== ========== =========
-
-The n-wells of d1 and d2 sit on q1 and q2, which rise to v66, so they have a p+ ring on vss of
-their own beside the deep n-well's ring. That ring adds 2.2 um to the width of ls_6v6 (signoff
-run of commit bc3d438; before it the cell was 133.0 um wide and 3211 um2). ls_6v6 is
-over its 2500 um2 allocation in the area budget, mostly because of the two 16 um long nfets that
-set the cascode gates' low level and the separate n-wells of d1 and d2.
+====== ========== ========== ========= =========
+cell   width um   height um  area um2  allocated
+====== ========== ========== ========= =========
+ls_3v3 71.8       16.5       1185      1200
+ls_6v6 68.1       34.4       2344      2500
+====== ========== ========== ========= =========
