@@ -114,7 +114,7 @@ were not simulated on this cell. In the channel only the power-up ramps are that
 there ls_3v3 holds the input at v33.
 
 While the rails rise from 0 with vdd absent, ls_3v3's output sits at 0.3 to 0.5 V until its
-detector latches at v33 of about 1.8 V, so inb stays near 0.1 to 0.8 V and rn stays off. gp
+detector latches at v33 of about 1.8 V, so inb stays at 0.1 to 0.8 V and rn barely conducts. gp
 then follows v66 to within 0.33 V (row powerup_up_gp), so P0 stays off. cath still rises to 0.20
 to 0.39 V (row powerup_up_cath, open). pm follows v66 at about 80 % through its junctions with
 the v66 well, P1 (gate on v33) passes it to cath, and N0 is off until the detector has latched.
