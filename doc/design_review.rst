@@ -125,6 +125,13 @@ C1   ls_3v3 at ss, -40 C, low supplies: its    high     Mend ls_3v3; keep both a
      latch (output 2.97 V below v33).                                                             ls3_delay_fall_cold: 0.72 ns,
                                                                                                   ls3_vdd_off_cold: 0.1 mV at ss, -40 C
                                                                                                   (signoff run of commit 493aea1).
+C2   The chain at ss, -40 C, low supplies,     high     A new ls_6v6 without a latch to win: each ls6_first_edge and ls6_first_edge_cold:
+     first cycle: gp rose 5.3 ns late, P0 and           edge is set by its own path against a     v66 - gp is 0 V with the input idle.
+     N0 conducted together for 1.9 ns, the              weak keeper, so its state follows the     chain_swing_first_cold 6.022 V,
+     swing was 5.94 V and the falling slew              input from the first edge. The chain      chain_slew_rise_first_cold 8.58 V/ns and
+     2.14 V/ns.                                         measures its first cycle.                 chain_slew_fall_first_cold 9.22 V/ns at
+                                                                                                  ss, -40 C (signoff run of commit
+                                                                                                  5976565).
 C3   The clamp leaks 3.65 and 20.4 uA at ff    high     Mend the clamp; keep the hot crossing as  The clamp compares v66 - v33 with v33
      and 125 C (limit 2 uA), and the vdd-off            rows.                                     and trips at about 43 % of v66, so no
      v66 current reaches 18.7 uA (limit                                                           threshold stack has to hold off 3.63 V.
@@ -137,14 +144,28 @@ C4   powerup at ss, -40 C, high supplies: P1   high     Mend the clamp or the co
      -0.284 V, a locked row).                                                                     stress_powerup_hot_supplies: 0.77 V at
                                                                                                   ss, -40 C (signoff run of commit
                                                                                                   d2c95e3).
-C5   The stack's post script has device       medium   Device tables and post scripts serve the  kick-error and slew-check take the run's
-     tables only for the three corners, so              crossing temperatures.                    temperature and supplies and sweep a
-     any other temperature voids the run.                                                         table at that condition. tests/sizer.test
+C5   The stack's post script has device tables medium   Device tables and post scripts serve the  kick-error and slew-check take the run's
+     only for the three corners, so any other           crossing temperatures.                    temperature and supplies and sweep a
+     temperature voids the run.                                                                   table at that condition. tests/sizer.test
                                                                                                   runs kick-error on ss at -40 C and
                                                                                                   slew-check on ff at 125 C; the stack's
-                                                                                                  crossing rows hold kick_error_pct at
-                                                                                                  -9.4 and +5.5 % (signoff sim at commit
+                                                                                                  crossing rows hold kick_error_pct at -9.4
+                                                                                                  and +5.5 % (signoff sim at commit
                                                                                                   5f4785f).
+C7   Benches used an ideal v66 while the       high     ls_6v6 without contention; the chain and  The chain draws 146 to 179 uA on a stiff
+     channel drew 226 to 303 uA from it. On a           ls_6v6 benches run a second time on one   rail (was 226 to 303). On the rail model:
+     rail that drops 0.3 V at 0.7 mA for nine           channel's share of the rail (3.87 kohm, 8 swing 6.08, 5.47 and 6.69 V, least slew
+     channels the chain's swing was 5.29 V and          pF). Two-step charge remains the study of 6.78, 4.26 and 10.59 V/ns at tt, ss_hot
+     its rising slew 3.97 V/ns at ss_hot.               step 11.                                  and ff_cold (stretch rows
+                                                                                                  chain_swing_rail and chain_slew_rail,
+                                                                                                  open at ss_hot). ls6_i66 at 35 to 49 uA
+                                                                                                  against 30 uA is listed in
+                                                                                                  signoff/pending (signoff run of commit
+                                                                                                  5976565).
+C8   ls_6v6's rising delay was 2.42 ns with an medium   The ls_6v6 bench drives the cell from     ls6_delay_rise 1.58 ns and ls6_delay_fall
+     ideal input edge and 2.59 ns driven by             ls_3v3 into P0's gate and the stack.      1.56 ns at ss_hot, ls6_delay_rise_cold
+     ls_3v3 (budget 2.5 ns).                                                                      1.17 ns at ss, -40 C, all behind ls_3v3
+                                                                                                  (signoff run of commit 5976565).
 C9   The stress check passed MOS varactors     high     Every MOS device is judged against the    tests/stress.test: a cap_var_lvt across
      and rf MOS devices as passives: a                  limits table, and one the table does not  7.26 V fails, an rf nfet with its gate at
      cap_var_lvt at 7.26 V gave a margin of             rate fails with its instance and model    5.51 V fails, a kit and a made-up MOS
@@ -196,4 +217,89 @@ D4   The crossing list had no ss at -40 C      high     Both high-supply crossin
                                                                                                   clamp_stress_hot_supplies and
                                                                                                   stress_powerup_hot_supplies. doc/corners.rst
                                                                                                   gives every bench at every crossing.
+D5   The v66 budget cannot close: cathode and  medium   The v66 charge is counted node by node    Level shifters, v66 charge: the count
+     pad 58 uA with two-step charge, pm 6 uA,  (stretch and set against the simulated current;    gives 41.0 uA against 41.4 uA simulated
+     P0's gate 8 to 13 uA and ls_6v6's nodes   row)     the channel runs on a rail model from the for the ls_6v6 bench and 154.6 against
+     10 to 15 uA give 82 to 92 uA a channel             ls_6v6 redesign on.                       162.1 uA for the chain at tt, with cath
+     against 77.8 uA.                                                                             106 uA, pm 7 uA, P0's gate 13 uA and
+                                                                                                  ls_6v6's nodes 28 uA.
+                                                                                                  stretch:rail_current stays in
+                                                                                                  signoff/pending (signoff run of commit
+                                                                                                  5976565).
 ==== ========================================= ======== ========================================= =========================================
+
+Measured after the plan changes
+-------------------------------
+
+Two cases of the plan changes were then measured on the extracted cells. Each is kept here with
+the row or run that covers it.
+
+==== ========================================= ======== ========================================= =========================================
+id   failing case                              severity fix                                       covered by
+==== ========================================= ======== ========================================= =========================================
+M1   ls_6v6 swallowed short charge pulses (1.0 high     ls_6v6's successor passes every pulse     ls6_pulse: the largest departure of gp's
+     ns at tt, 1.4 ns at ss_hot), and at                from 0.6 ns up, with gp's low time        low time from the input's width over 0.6
+     ss_hot gp's low time jumped from 1.10 to           following the input's width.              to 2.0 ns is 0.100 ns at ss_hot,
+     2.31 ns when the input grew from 1.6 to                                                      ls6_pulse_cold 0.118 ns at ss, -40 C and
+     1.8 ns.                                                                                      ls6_pulse_hot_low 0.100 ns (limit 0.15
+                                                                                                  ns) (signoff run of commit 5976565).
+                                                                                                  tests/pair_measure.test covers the
+                                                                                                  measure.
+==== ========================================= ======== ========================================= =========================================
+
+Review of the plan changes after the measurements
+-------------------------------------------------
+
+A reader worked the measurements and the drafts of the next steps by hand. Each finding is kept
+here with the row or run that covers it.
+
+==== ========================================= ======== ========================================= =========================================
+id   failing case                              severity fix                                       covered by
+==== ========================================= ======== ========================================= =========================================
+R5   ls6_pulse tested only 0.6, 1.0 and 1.5    medium   The pulse is swept in 0.1 ns steps from   ls6_pulse over 15 widths;
+     ns, so a successor could pass it and               0.6 to 2.0 ns, and the rising minus       ls6_delay_spread -0.026 to +0.022 ns
+     still jump where P0's on-time needs 1.67           falling delay is bounded.                 (limit 0.5 ns) and ls6_delay_spread_rail
+     ns at ss_hot.                                                                                0.143 ns at ss_hot on the rail model
+                                                                                                  (signoff run of commit 5976565). The
+                                                                                                  offset per corner is in Level shifters,
+                                                                                                  ls_6v6. The charge_tail bound comes with
+                                                                                                  the one-shot (step 4).
+==== ========================================= ======== ========================================= =========================================
+
+Review of the ls_6v6 successor
+------------------------------
+
+The new ls_6v6 was reviewed at schematic level before its layout, by a reader given only the
+requirements and the plan, at the corners, the crossings, power-up and the first edge. The
+findings and their covers follow, each with ls_6v6's row or the run that shows it.
+
+====== ========================================= ======== ========================================= =========================================
+id     failing case                              severity fix                                       covered by
+====== ========================================= ======== ========================================= =========================================
+R10-1  v33 collapsing under a held v66 with vdd  high     sp and rp sit in n-wells of their own on  stress_powerup_hot_supplies 0.705 V (was
+       absent at ss, -40 C and high supplies put          their sources, each inside a p+ ring on   -0.026 V on the schematic) and
+       5.526 V on the gate to bulk of ls_6v6's            vss; two pfets keep those nodes one       ls6_stress_hot_supplies 1.138 V (signoff
+       set cascode sp.                                    threshold below v66.                      run of commit 5976565).
+R10-2  On one channel's share of the rail v66    high     The ls_6v6 bench runs a second time on    ls6_delay_spread_rail 0.143 ns at ss_hot,
+       settles 0.38 to 0.45 V low and ls_6v6's            the rail model, with own rows on the      gated. ls6_pulse_rail is a stretch row:
+       pulse error reached 0.168 ns at ss_hot             spread and the pulse error there.         0.119, 0.356 and 0.070 ns at tt, ss_hot
+       and 0.187 ns at ss, -40 C (limit 0.15                                                        and ff_cold, because at ss_hot a 0.6 ns
+       ns).                                                                                         pulse comes out 0.39 ns long (signoff run
+                                                                                                    of commit 5976565).
+R10-3  With the rails ramping from 0 and vdd     medium   The reset switch rn barely conducts until powerup_up_gp 0.24 to 0.33 V (limit 0.5
+       absent, ls_6v6's reset path acted before           ls_3v3's detector latches (inb stays at   V), so P0 stays off. powerup_up_cath 0.20
+       ls_3v3's detector latched, so P0 turned            0.1 to 0.8 V), so gp follows v66. Two     to 0.39 V against 0.1 V, through pm's
+       on with N0 off and cath charged to 2.8 to          rows watch the up phase: the peak of v66  junction coupling while N0 is off, is
+       3.5 V.                                             - gp and the peak of cath.                listed in signoff/pending for the rail's
+                                                                                                    start-up (step 10) (signoff run of commit
+                                                                                                    5976565).
+R10-4  ls6_i66 at tt, 125 C and high supplies    medium   The extracted layout decides, with the    Extracted ls6_i66 is 35 to 49 uA; at tt
+       was 29.25 uA on the schematic and 32.05            charge counted node by node.              P0's gate takes 13 uA and the cell's D66
+       uA with 10 fF on gp (limit 30 uA).                                                           wiring and devices the rest. Narrower D66
+                                                                                                    devices gave 39.9 uA and broke ls6_pulse.
+                                                                                                    Listed in signoff/pending (signoff run of
+                                                                                                    commit 5976565).
+R10-5  A slow input edge (10 to 20 ns) made both low      The set switch is driven from a second    Not simulated again after the change;
+       paths conduct and gave a second gp edge.           inverter after inb.                       Level shifters, ls_6v6 states the
+                                                                                                    slow-edge case as a limit of the cell.
+====== ========================================= ======== ========================================= =========================================
