@@ -18,6 +18,7 @@ whole sign-off of gate_channel           8efcda8 ``taskset -c 0,1 signoff run   
                                                  signoff/gate_channel.toml``         (407 s CPU)
 whole sign-off of gate_channel           d2c95e3 as above                            537 s wall
                                                                                      (750 s CPU)
+CI                                       e98cc41 ``taskset -c 0,1 bash .ci/run``     1113 s wall (3)
 CI                                       f8d7aca ``taskset -c 0,1 bash .ci/run``     1142 s wall (1)
 CI                                       3ce2539 ``taskset -c 0,1 bash .ci/run``     1122 s wall (2)
 CI                                       8efcda8 ``taskset -c 0,1 bash .ci/run``     236 s wall
@@ -35,8 +36,14 @@ of the 9 minutes, because each reads its 70 MB voltage file twice (the stress ch
 margin per sequence).
 
 (1) Other simulations ran on the other six cores at the same time (load average about 3).
+
 (2) Other simulations ran on the other six cores at the same time (load average about 16), so
 the time is high.
 
+(3) The machine was nearly idle apart from this run (load average 1 to 2).
+
 At commit f8d7aca the sign-off's spec rows took 671 s and its faults 335 s of the 1142 s, against
 the 50-minute budget.
+
+At commit e98cc41 (the new ls_6v6 with its rail, pulse-sweep and powerup rows) the spec rows
+took 738 s and the faults 252 s of the 1113 s.
