@@ -75,6 +75,48 @@ set widths {
         ap 2.0
         an 1.0
     }
+    oneshot {
+        dn 5.0
+        dp 2.0
+        ea 7.0
+        eb 7.0
+        ec 4.0
+        ed 4.0
+        b1n 3.0
+        b1p 15.0
+        b2n 5.0
+        b2p 15.0
+        sn 5.0
+        rp 6.0
+        fn 1.0
+        fp 3.0
+        kn 0.42
+        kp 0.42
+        tp 3.0
+        ts 2.0
+        mo 4.0
+        md 4.0
+        ct 2.0
+    }
+    interlock {
+        la 2.0
+        lb 2.0
+        ls 2.0
+        ld 2.0
+        i1n 0.42
+        i1p 0.42
+        i2n 0.42
+        i2p 1.0
+        i3n 0.42
+        i3p 1.0
+        kp 0.42
+        na 3.0
+        nb 3.0
+        pa 3.0
+        pb 0.42
+        on 4.0
+        op 8.0
+    }
     clamp {
         pr 0.42
         ps 0.42
