@@ -76,7 +76,7 @@ set widths {
         an 1.0
     }
     oneshot {
-        dn 5.0
+        dn 5.5
         dp 2.0
         ea 7.0
         eb 7.0
@@ -110,10 +110,10 @@ set widths {
         i3n 0.42
         i3p 1.0
         kp 0.42
-        na 3.0
-        nb 3.0
+        na 6.0
+        nb 6.0
         pa 3.0
-        pb 0.42
+        kb 0.42
         on 4.0
         op 8.0
     }

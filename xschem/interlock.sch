@@ -75,10 +75,10 @@ C {lab_pin.sym} 900 190 0 1 {name=l53 sig_type=std_logic lab=v33}
 C {lab_pin.sym} 900 250 0 1 {name=l54 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 860 220 0 0 {name=l55 sig_type=std_logic lab=win}
 C {lab_pin.sym} 900 220 0 1 {name=l56 sig_type=std_logic lab=v33}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 220 0 0 {name=PB L=0.5 W="tcleval([cell_width interlock pb])" nf="tcleval([cell_fingers interlock pb])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 220 0 0 {name=KB L=1 W="tcleval([cell_width interlock kb])" nf="tcleval([cell_fingers interlock kb])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 190 0 1 {name=l57 sig_type=std_logic lab=v33}
 C {lab_pin.sym} 1120 250 0 1 {name=l58 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1080 220 0 0 {name=l59 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1080 220 0 0 {name=l59 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1120 220 0 1 {name=l60 sig_type=std_logic lab=v33}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 220 0 0 {name=ON L=0.5 W="tcleval([cell_width interlock on])" nf="tcleval([cell_fingers interlock on])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1340 190 0 1 {name=l61 sig_type=std_logic lab=gn}

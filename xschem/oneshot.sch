@@ -88,7 +88,7 @@ C {lab_pin.sym} 1340 220 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 220 0 0 {name=TP L=0.5 W="tcleval([cell_width oneshot tp])" nf="tcleval([cell_fingers oneshot tp])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1560 190 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 250 0 1 {name=l66 sig_type=std_logic lab=t}
-C {lab_pin.sym} 1520 220 0 0 {name=l67 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1520 220 0 0 {name=l67 sig_type=std_logic lab=w}
 C {lab_pin.sym} 1560 220 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 220 0 0 {name=TS L=0.5 W="tcleval([cell_width oneshot ts])" nf="tcleval([cell_fingers oneshot ts])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 190 0 1 {name=l69 sig_type=std_logic lab=t}
