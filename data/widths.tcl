@@ -76,7 +76,7 @@ set widths {
         an 1.0
     }
     oneshot {
-        dn 5.5
+        dn 6.0
         dp 2.0
         ea 7.0
         eb 7.0
