@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {interlock: gn follows win, but rises only once gp has risen after each charge, so N0 turns on after P0 is off} -200 -260 0 0 0.3 0.3 {}
+T {interlock: gn follows win, but rises only once gp has risen after each charge, so N0 turns on after P0 is off; LB and LS sit in isolated p-wells on their sources} -200 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=LA L=0.5 W="tcleval([cell_width interlock la])" nf="tcleval([cell_fingers interlock la])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=x}
@@ -14,12 +14,12 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 0 0 0 {name=LB L=0.5 W="tcleval([cell_wi
 C {lab_pin.sym} 240 -30 0 1 {name=l5 sig_type=std_logic lab=x}
 C {lab_pin.sym} 240 30 0 1 {name=l6 sig_type=std_logic lab=y}
 C {lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=v33}
-C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=y}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 0 0 0 {name=LS L=0.5 W="tcleval([cell_width interlock ls])" nf="tcleval([cell_fingers interlock ls])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 1 {name=l9 sig_type=std_logic lab=y}
 C {lab_pin.sym} 460 30 0 1 {name=l10 sig_type=std_logic lab=s}
 C {lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 0 0 0 {name=LD L=0.5 W="tcleval([cell_width interlock ld])" nf="tcleval([cell_fingers interlock ld])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 1 {name=l13 sig_type=std_logic lab=s}
 C {lab_pin.sym} 680 30 0 1 {name=l14 sig_type=std_logic lab=vss}
