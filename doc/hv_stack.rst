@@ -122,6 +122,51 @@ With about 225 fF on cath and pm together, the overlap alone gives a kick of
 the row holds at ss_hot with 60 mV to spare. The margin depends on P0's width and on the gp edge
 reaching v66, so it must be checked again with the real ls_6v6.
 
+With the new ls_6v6 driving gp, the margin is gone. Its output takes about 0.8 ns at ss_hot to
+lift gp from v33 to P0's cut-off, and gp then creeps up over the last 0.15 V, so P0 still
+conducts while most of the coupled charge arrives and returns it to the rail. In the window bench
+on the schematic (One-shot and interlock, Results), cath settles at 6.003 V at ss_hot however long
+P0 stays on (6.016 V with 36 um or 45 um pull-up devices). With an ideal gp edge (0.1 ns, the same
+delay and on-time, a scratch copy of the same deck) it settles at 6.040 V. The swing at ss_hot
+therefore rests on ls_6v6's rising edge, not on the stack's widths.
+
+Pull-up width and the start photon
+----------------------------------
+
+A photon at the start of the window waits for P0 to turn off, so the start photon's trip time
+(row start_trip, at most 0.7 ns) is roughly cath's rise from half swing to 95 %, plus the charge
+tail, less the photon's 0.1 ns, plus the fall from the stall to 2.0 V (One-shot and interlock,
+Start photon). A wider pull-up shortens the first term. The runs below widen P0 and P1 together
+in scratch copies of commit 652b0d2 (``signoff sim`` of the ls_6v6, stack, chain and window
+benches, ``--schematic --samples 0``, at the three corners and at each row's own crossings). The
+one-shot's charge pulse is the same in all three, so the window rows show the stack alone. The
+area comes from the layout generator run on the same widths.
+
+=================================== ========= ========= =========
+figure                              27 um     36 um     45 um
+=================================== ========= ========= =========
+hv_stack area, um2                  459       512       554
+ls6_i66 at tt, uA                   25.1      28.6      32.1
+ls6_i66 at ff_cold, uA              27.7      31.7      35.6
+ls6_i66, high supplies, most, uA    29.3      33.2      37.3
+ls6_delay_rise at ss_hot, ns        1.18      1.26      1.34
+ls6_delay_fall at ss_hot, ns        0.93      0.98      1.02
+ls6_pulse at ss_hot, ns             0.099     0.166     0.263
+chain_slew_fall_corners, ss_hot     6.27      6.06      5.85
+cath half swing to 95 %, ss_hot, ns 0.60      0.49      0.41
+cath half swing to 95 %, tt, ns     0.42      0.34      0.29
+=================================== ========= ========= =========
+
+Each um of P0 adds about 0.4 uA of gate charge to ls_6v6's v66 current (10.5 to 12 uA at
+27 um), and its delays grow by about 9 ps per um at ss_hot. At 36 um ls6_i66 exceeds 30 uA at
+ff_cold and at the high supplies, and ls6_pulse exceeds 0.15 ns at ss_hot. The start photon would
+need about 45 um at ss_hot with the present tail (0.41 + 0.35 - 0.1 + 0.02 ns), which exceeds
+both rows by far. P1 alone at 40 um (P0 at 27 um) shortens the rise at ss_hot from 0.59 to
+0.54 ns only, because P0 sets most of the resistance late in the edge, and P0 narrower than P1
+(22 um and 36 um) lowers the swing at ss_hot to 5.96 V. The pull-up therefore stays at 27 um,
+and start_trip at ss_hot stays open (signoff/pending) until ls_6v6 can drive a wider P0 within
+its current row, or the sense path moves its detector to pm.
+
 Layout
 ------
 

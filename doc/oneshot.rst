@@ -1,0 +1,174 @@
+One-shot and interlock
+======================
+
+The one-shot turns each rising edge of clk into the two pulses that run one gating cycle. The
+window pulse (win, low while the window is open) turns N0 off through ls_3v3, and the charge
+pulse (chg, low while cath is charged) turns P0 on through ls_3v3 and ls_6v6. The width of the
+window is set by the current into iwin: a mirror discharges a timing node, and a larger current
+ends the window sooner. The interlock sits in D33 between the window path's ls_3v3 and the gate
+of N0. It lets gn rise only once gp has risen after the charge, so N0 can never turn on while P0
+is still on, and at the shortest setting the window closes as soon as the charge has ended at
+every corner.
+
+Both cells use only thick-oxide devices (``sky130_fd_pr__nfet_g5v0d10v5`` and
+``__pfet_g5v0d10v5``). The one-shot is placed in D18 and the interlock in D33. Their widths are
+kept in data/widths.tcl under ``oneshot`` and ``interlock``. Both are drawn as schematics only so
+far, and every figure on this page comes from the schematic.
+
+Ports
+-----
+
+========= ========= ====== ============================================================
+port      direction domain function
+========= ========= ====== ============================================================
+clk       in        D18    80 MHz clock, a rising edge starts the cycle
+iwin      in        D18    window bias current into the mirror diode, 4 to 40 uA
+win       out       D18    window pulse, low while the window is open, to ls_3v3
+chg       out       D18    charge pulse, low while P0 is to be on, to ls_3v3
+vdd       supply           1.8 V
+vss       supply           ground
+========= ========= ====== ============================================================
+
+Interlock:
+
+========= ========= ====== ============================================================
+port      direction domain function
+========= ========= ====== ============================================================
+win       in        D33    window pulse from its ls_3v3
+chg       in        D33    charge pulse from its ls_3v3, which also drives ls_6v6
+gp        in        D66    gate of P0, v33 to v66
+gn        out       D33    gate of N0, high holds cath at ground
+v33       supply           3.3 V
+vss       supply           ground
+========= ========= ====== ============================================================
+
+Charge pulse
+------------
+
+DN, a 1.96 um long nfet, and DP invert clk into node cd. The NAND EA, EB, EC, ED pulls node p
+low while clk is already high and cd has not yet fallen, so p carries one low pulse per rising
+edge. B1 and B2 buffer p into pb and chg. The width of the pulse is the time that DN takes to pull
+cd below the threshold of EB, so it follows the speed of a D18 nfet. P0's on-time is the
+charge pulse plus the offset of the two shifters (Level shifters, Schematic figures of ls_6v6).
+
+Window
+------
+
+SN pulls win low while pb is high, and the weak inverter KN, KP with FN, FP holds it there. While
+the window is open, w is high, TP is off and TS connects the timing node t to MO, which mirrors the
+current of the diode MD, so t falls at the iwin current over its capacitance (CT and the
+junctions). Once t is a pfet threshold below vdd, RP pulls win high and closes the window. w then
+falls, TS opens and TP charges t back to vdd for the next cycle. The timing node is charged
+whenever the window is closed, so the window's length does not depend on the charge pulse.
+
+Interlock
+---------
+
+gn is the AND of win and node s, a NAND (NA, NB, with PA and the keeper KB) and the output
+inverter ON, OP, which drives N0. s is the interlock's record that P0 is off.
+
+- LA, a pfet with its gate on v33 and its source and well on gp, conducts once gp rises a
+  threshold above v33. LB, an nfet cascode with its gate on v33, passes that to node y, and LS
+  passes y to s. LB and LS sit in isolated p-wells on their own sources, so y and s rise to one
+  unbiased threshold below v33 (about 2.2 V at ss_hot) and not one raised by the body effect.
+- The inverters I1 to I3 turn the charge pulse into c2 (in phase) and c3 (inverted). At the end
+  of each charge, c2 rises before c3 falls, so LS and LD are both on for one inverter delay and
+  clear y and s together. Then gp rises, LA charges y and s, and gn follows win.
+- While c3 is high (the charge pulse is on), LD holds s low and LS keeps y apart from it, so the
+  path from gp never conducts into LD. The only current from gp is the charge of x, y and s.
+- Once nb has fallen, KP lifts s to v33, so the NAND draws no current through a half-on input.
+
+At the start of the window, win falls first, because the charge path crosses one shifter more,
+and gn falls with it. During the charge, s is low, so gn stays low even when win has risen. The
+charge pulse must be longer than the falling delay of ls_6v6 (0.47 to 0.93 ns over the corners):
+a shorter one would clear s and release it before gp had fallen. The shortest charge pulse that
+the one-shot sends is 0.52 ns at ff_cold, where ls_6v6 falls in 0.47 ns.
+
+An interlock placed in the one-shot would have added a return from D66 to D18 and ls_3v3's delay
+to every window (design review R4). This one acts on N0's gate after ls_3v3, so the window ends
+one interlock delay (charge_gap) after P0 is off.
+
+Devices
+-------
+
+All lengths are 0.5 um unless given.
+
+====== ====== ======== ====== ==============================================
+cell   device W um     L um   function
+====== ====== ======== ====== ==============================================
+oneshot DN    6.0      1.96   clk to cd, sets the charge pulse
+oneshot DP    2.0             clk to cd, pull-up
+oneshot EA,EB 7.0, 7.0        NAND of clk and cd into p, nfets
+oneshot EC,ED 4.0, 4.0        NAND pfets
+oneshot B1N,P 3.0, 15.0       p to pb
+oneshot B2N,P 5.0, 15.0       pb to chg, drives ls_3v3
+oneshot SN    5.0             sets win low while pb is high
+oneshot RP    6.0             resets win once t has fallen
+oneshot FN,FP 1.0, 3.0        win to w
+oneshot KN,KP 0.42     2      keeper of win from w
+oneshot TP    3.0             charges t while the window is closed
+oneshot TS    2.0             connects t to the mirror while it is open
+oneshot MO,MD 4.0, 4.0 1      window mirror, output and diode
+oneshot CT    2.0      2      timing capacitor on t (nfet gate)
+interlock LA  2.0             senses gp, well on gp
+interlock LB  2.0             cascode from gp's domain into D33, own p-well
+interlock LS  2.0             passes y to s while the charge is off, own p-well
+interlock LD  2.0             clears s while the charge is on
+interlock I1  0.42, 0.42 1    charge pulse to c1
+interlock I2  0.42, 1.0       c1 to c2
+interlock I3  0.42, 1.0  1    c2 to c3
+interlock KP  0.42            lifts s to v33 once nb has fallen
+interlock NA,NB 6.0, 6.0      NAND of win and s
+interlock PA  3.0             NAND pull-up from win
+interlock KB  0.42     1      keeper of nb from gn
+interlock ON,OP 4.0, 8.0      output inverter, drives N0
+====== ====== ======== ====== ==============================================
+
+The one-shot has 21 devices with 97.8 um of gate width, the interlock 17 with 41.1 um.
+
+Window bench
+------------
+
+xschem/tb_window.sch runs the whole gating path: a bench clock (vdd domain, 80 MHz, 0.1 ns
+edges) and the iwin current source drive the one-shot, whose win and chg each drive an ls_3v3. The
+charge path's ls_3v3 drives ls_6v6 into gp, the window path's drives the interlock into gn, and
+hv_stack drives cath, loaded with the SPAD model (benches/spad.spice, c_spad with v_bo = 1.0 V)
+and c_pad. The one-shot with the window pin's source, the interlock, the two ls_3v3 (vdd) and
+the v33 and v66 rails each have their own supply source, so the bench reports each current
+apart. The deck runs at i_win = 40 uA, the shortest setting, and the row window_long reruns it at
+4 uA.
+
+Four dark cycles come first. The measures (benches/window_measure.spice) read each dark cycle at
+cath's own levels: low just before the cycle and high at its peak before gn rises. The window is
+the time between cath's crossings of their midpoint, and gp and gn are timed at their own
+midpoints. A fifth cycle holds the start photon: cath's rise through v66/2, delayed 100 ps by a
+matched line, fires the SPAD model once. No photon enters a dark cycle.
+
+================== ==================================================================
+figure             definition
+================== ==================================================================
+window_min_ns      cath above its midpoint, least of the dark cycles
+swing_v            cath's peak before gn rises minus cath at the next cycle's start,
+                   least of the dark cycles
+charge_gap_ns      gp through its midpoint rising (P0 off) to gn through its midpoint
+                   rising (N0 on), least of the dark cycles
+charge_tail_ns     gp through its midpoint rising minus cath reaching 95 % of its high
+                   level, greatest of the dark cycles
+rise_95_ns         cath from its midpoint to 95 %, greatest of the dark cycles
+start_trip_ns      photon to cath falling through 2.0 V, in the photon cycle
+photon_after_half_ns photon minus cath's rise through its midpoint in the photon cycle
+i_oneshot_ua       mean current of the one-shot from vdd, the window pin's current included
+i_interlock_ua     mean current of the interlock from v33
+i_vdd_ua           mean current of the two ls_3v3 from vdd
+i_v33_ua           mean current from v33 of the shifters and the stack's cascode gates
+i_v66_ua           mean current from v66 of ls_6v6 and the stack
+stress_margin_v    least margin of any device to its ratings (post script)
+================== ==================================================================
+
+A window that never closes, a gap whose gn never rises and a trip that never comes each count
+as 1000 ns. Levels that can't be read, a gp without a second level or a gn that never falls stop
+the dark-cycle figures with an error, and a photon cycle without a photon stops start_trip. The
+currents are means over the dark cycles after the first. tests/window_measure.test runs the
+measures on piecewise-linear waveforms: exact values, a case just inside and just past every
+limit (the longest setting's included), the least or greatest cycle first and last, a gap below
+zero, and each missing or broken input.
