@@ -1,10 +1,4 @@
-* window bench measures
-* Cycles 0 to n_dark - 1 are dark and cycle n_dark holds the photon. The levels of each dark cycle
-* are cath's own: low just before the cycle, high at its peak before gn rises. The window runs
-* between cath's crossings of their midpoint, and gp and gn are timed at their own midpoints. A
-* window that never closes counts as 1000 ns, as do the gap of an N0 that never turns on and a trip
-* that never comes. Levels that can't be read, a gp with no second level or a gn that never falls
-* stop the dark figures with an error, and a photon cycle without a photon stops the trip.
+* Window bench measures
 .csparam m_first={t_first}
 .csparam m_period={1/f_clk}
 .csparam m_dark={n_dark}
