@@ -93,38 +93,47 @@ Devices
 
 All lengths are 0.5 um unless given.
 
-====== ====== ======== ====== ==============================================
-cell   device W um     L um   function
-====== ====== ======== ====== ==============================================
-oneshot DN    6.0      1.96   clk to cd, sets the charge pulse
-oneshot DP    2.0             clk to cd, pull-up
-oneshot EA,EB 7.0, 7.0        NAND of clk and cd into p, nfets
-oneshot EC,ED 4.0, 4.0        NAND pfets
-oneshot B1N,P 3.0, 15.0       p to pb
-oneshot B2N,P 5.0, 15.0       pb to chg, drives ls_3v3
-oneshot SN    5.0             sets win low while pb is high
-oneshot RP    6.0             resets win once t has fallen
-oneshot FN,FP 1.0, 3.0        win to w
-oneshot KN,KP 0.42     2      keeper of win from w
-oneshot TP    3.0             charges t while the window is closed
-oneshot TS    2.0             connects t to the mirror while it is open
-oneshot MO,MD 4.0, 4.0 1      window mirror, output and diode
-oneshot CT    2.0      2      timing capacitor on t (nfet gate)
-interlock LA  2.0             senses gp, well on gp
-interlock LB  2.0             cascode from gp's domain into D33, own p-well
-interlock LS  2.0             passes y to s while the charge is off, own p-well
-interlock LD  2.0             clears s while the charge is on
-interlock I1  0.42, 0.42 1    charge pulse to c1
-interlock I2  0.42, 1.0       c1 to c2
-interlock I3  0.42, 1.0  1    c2 to c3
-interlock KP  0.42            lifts s to v33 once nb has fallen
-interlock NA,NB 6.0, 6.0      NAND of win and s
-interlock PA  3.0             NAND pull-up from win
-interlock KB  0.42     1      keeper of nb from gn
-interlock ON,OP 4.0, 8.0      output inverter, drives N0
-====== ====== ======== ====== ==============================================
+One-shot:
 
-The one-shot has 21 devices with 97.8 um of gate width, the interlock 17 with 41.1 um.
+======== ========== ====== ================================================
+device   W um       L um   function
+======== ========== ====== ================================================
+DN       6.0        1.96   clk to cd, sets the charge pulse
+DP       2.0               clk to cd, pull-up
+EA, EB   7.0, 7.0          NAND of clk and cd into p, nfets
+EC, ED   4.0, 4.0          NAND pfets
+B1N, B1P 3.0, 15.0         p to pb
+B2N, B2P 5.0, 15.0         pb to chg, drives ls_3v3
+SN       5.0               sets win low while pb is high
+RP       6.0               resets win once t has fallen
+FN, FP   1.0, 3.0          win to w
+KN, KP   0.42       2      keeper of win from w
+TP       3.0               charges t while the window is closed
+TS       2.0               connects t to the mirror while it is open
+MO, MD   4.0, 4.0   1      window mirror, output and diode
+CT       2.0        2      timing capacitor on t (nfet gate)
+======== ========== ====== ================================================
+
+Interlock:
+
+======== ========== ====== ================================================
+device   W um       L um   function
+======== ========== ====== ================================================
+LA       2.0               senses gp, n-well on gp
+LB       2.0               cascode from gp's domain into D33, own p-well
+LS       2.0               passes y to s while the charge is off, own p-well
+LD       2.0               clears s while the charge is on
+I1N, I1P 0.42, 0.42 1      charge pulse to c1
+I2N, I2P 0.42, 1.0         c1 to c2
+I3N, I3P 0.42, 1.0  1      c2 to c3
+KP       0.42              lifts s to v33 once nb has fallen
+NA, NB   6.0, 6.0          NAND of win and s
+PA       3.0               NAND pull-up from win
+KB       0.42       1      keeper of nb from gn
+ON, OP   4.0, 8.0          output inverter, drives N0
+======== ========== ====== ================================================
+
+The one-shot has 21 devices with 98.8 um of gate width, the interlock 17 with 39.9 um.
 
 Window bench
 ------------
@@ -144,26 +153,27 @@ the time between cath's crossings of their midpoint, and gp and gn are timed at 
 midpoints. A fifth cycle holds the start photon: cath's rise through v66/2, delayed 100 ps by a
 matched line, fires the SPAD model once. No photon enters a dark cycle.
 
-================== ==================================================================
-figure             definition
-================== ==================================================================
-window_min_ns      cath above its midpoint, least of the dark cycles
-swing_v            cath's peak before gn rises minus cath at the next cycle's start,
-                   least of the dark cycles
-charge_gap_ns      gp through its midpoint rising (P0 off) to gn through its midpoint
-                   rising (N0 on), least of the dark cycles
-charge_tail_ns     gp through its midpoint rising minus cath reaching 95 % of its high
-                   level, greatest of the dark cycles
-rise_95_ns         cath from its midpoint to 95 %, greatest of the dark cycles
-start_trip_ns      photon to cath falling through 2.0 V, in the photon cycle
+==================== ================================================================
+figure               definition
+==================== ================================================================
+window_min_ns        cath above its midpoint, least of the dark cycles
+swing_v              cath's peak before gn rises minus cath at the next cycle's start,
+                     least of the dark cycles
+charge_gap_ns        gp through its midpoint rising (P0 off) to gn through its midpoint
+                     rising (N0 on), least of the dark cycles
+charge_tail_ns       gp through its midpoint rising minus cath reaching 95 % of its high
+                     level, greatest of the dark cycles
+rise_95_ns           cath from its midpoint to 95 %, greatest of the dark cycles
+start_trip_ns        photon to cath falling through 2.0 V, in the photon cycle
 photon_after_half_ns photon minus cath's rise through its midpoint in the photon cycle
-i_oneshot_ua       mean current of the one-shot from vdd, the window pin's current included
-i_interlock_ua     mean current of the interlock from v33
-i_vdd_ua           mean current of the two ls_3v3 from vdd
-i_v33_ua           mean current from v33 of the shifters and the stack's cascode gates
-i_v66_ua           mean current from v66 of ls_6v6 and the stack
-stress_margin_v    least margin of any device to its ratings (post script)
-================== ==================================================================
+i_oneshot_ua         mean current of the one-shot from vdd, the window pin's current included
+i_interlock_ua       mean current of the interlock from v33
+i_vdd_ua             mean current of the two ls_3v3 from vdd
+i_v33_ua             mean current from v33 of the shifters and the stack's cascode gates
+i_v66_ua             mean current from v66 of ls_6v6 and the stack, with the charge that
+                     the interlock takes from gp
+stress_margin_v      least margin of any device to its ratings (post script)
+==================== ================================================================
 
 A window that never closes, a gap whose gn never rises and a trip that never comes each count
 as 1000 ns. Levels that can't be read, a gp without a second level or a gn that never falls stop
@@ -172,3 +182,107 @@ currents are means over the dark cycles after the first. tests/window_measure.te
 measures on piecewise-linear waveforms: exact values, a case just inside and just past every
 limit (the longest setting's included), the least or greatest cycle first and last, a gap below
 zero, and each missing or broken input.
+
+Window pin
+----------
+
+The window pin takes 4 to 40 uA. A larger current discharges t sooner and ends the window
+sooner, until the window is set by the charge and the interlock alone. At 40 uA the timer ends
+before P0 is off at every corner, so the shortest window is the charge, the charge gap and the
+fall of cath. At 4 uA, the longest setting, the window is at least 6 ns at every corner (row
+window_long). A current below 4 uA lengthens it further, but it is not a setting you should use,
+because at ss_hot a window much longer than 6.9 ns puts an end photon's flag after the next clock
+edge (design review, note after R5).
+
+@IWIN@
+
+Charge pulse and tail
+---------------------
+
+At tt and ff_cold the swing has margin, so the charge can end shortly after cath reaches 95 %
+of its level. At ss_hot the rail is 5.94 V, and cath exceeds 6.0 V only through the charge that
+P0's turn-off couples into it. ls_6v6 lifts gp slowly at ss_hot (hv_stack, Swing at ss_hot), so
+most of that charge flows back through P0 before it is off, and the swing stays below 6.0 V for
+every charge pulse. The width of DN was therefore chosen for the rows that a pulse can meet,
+charge_tail and start_trip at tt and ff_cold and the window at every corner. The table shows the
+trade. It comes from scratch copies of the decks of the Results run with only DN's width changed.
+
+@DNSWEEP@
+
+The charge pulse at the D18 input is 0.52 ns at ff_cold, 0.84 ns at tt and 1.31 ns at ss_hot.
+P0's on-time (gp low, midpoint to midpoint) is 0.10, 0.13 and 0.17 ns longer, the offset of the
+two shifters (Level shifters, Schematic figures of ls_6v6). Note that 0.52 ns lies below the
+0.6 ns at which the ls6_pulse sweep starts. The pulse reaches gp in every run, with the offset
+above.
+
+Results
+-------
+
+@RUN@
+
+@RESULTS@
+
+The window row with 30 mismatch samples at tt (``signoff sim signoff/gate_channel.toml window
+--corner tt --schematic --samples 30``) gives @MC@. The least stress margin of the bench,
+@STRESS@, is the gate of sp in ls_6v6 at ss, -40 C and the high supplies, as in the ls_6v6 bench.
+No device of the one-shot or the interlock comes near its ratings.
+
+The fault iwin_mirror_shorted (tests/faults/iwin_mirror_shorted.patch) ties the gate of MO to
+vss. The timing node then never discharges, the window never closes, and window_corners reads
+1000 ns at tt on the schematic. The fault can only count once the window row passes on the clean
+design in sign-off, which needs both layouts (signoff/pending).
+
+Start photon
+------------
+
+A photon 100 ps after cath rises through half swing meets P0 still on. cath then stalls where P0
+and P1 balance the avalanche, and falls once P0 is off with the avalanche's time constant, r_av
+times the load (1 kohm and about 200 fF with the stack's junctions, 0.2 ns). The trip time is
+therefore about the rise from half swing to 95 %, plus the charge tail, less the photon's 0.1 ns,
+plus 0.2 ns x ln((V_stall - v_bo) / (2.0 V - v_bo)) with v_bo = 1.0 V. The stall is read from the
+waveforms of the same runs, at gp's rising midpoint in the photon cycle.
+
+@TRIP@
+
+The estimate runs 0.03 to 0.05 ns short, because P0 does not stop at gp's midpoint but still
+feeds cath while gp finishes its slow rise. At ss_hot the trip misses its 0.7 ns by 0.18 ns.
+The rise alone there is 0.58 ns, so the row needs a faster pull-up, and 45 um pull-up devices
+would need more gate charge than ls_6v6 may take (hv_stack, Pull-up width and the start photon).
+
+Supply currents
+---------------
+
+Means over the three dark cycles after the first, at the shortest setting, same runs.
+
+@SUPPLY@
+
+The one-shot's own current is its figure less the 40 uA of the window pin. The interlock takes
+3.1 to 4.5 uA from gp, that is from v66 through ls_6v6's output (tt 3.3, ss_hot 3.1, ff_cold
+4.5 uA, read with a 0 V source in series with LA in scratch copies of the same decks), mostly to
+charge x from ground to v66 in each cycle. That current lies outside the v66 budget of the plan.
+
+Area
+----
+
+Neither cell is laid out yet. ls_3v3, drawn by the row generator with every device in its own
+guard ring, takes 1185 um2 for 18 devices and 104 um of gate width. Scaled by device count, the
+one-shot (21 devices, 99 um) would take about 1400 um2 against its 1500 um2 allocation. The
+interlock (17 devices, 40 um) would take about 1100 um2, and more for its special wells: LA's
+n-well rises to v66 and needs the p+ ring on vss, and LB and LS need isolated p-wells in a deep
+n-well. The plan allocates no area to the interlock, so together the two cells exceed the
+one-shot's allocation by about 1000 um2, which must come from the spare and the routing share.
+
+Open items
+----------
+
+- window_swing at ss_hot (5.976 V): with the present ls_6v6 no charge pulse lifts cath above
+  6.0 V at ss_hot (6.003 V at most, for an unlimited on-time). The fix is a faster rising edge
+  of gp.
+- charge_tail (0.35 ns) and start_trip (0.88 ns) at ss_hot: the pulse is set for tt. start_trip
+  needs a pull-up of about 45 um, which needs ls_6v6 to drive more gate charge within its 30 uA
+  row, or a detector on pm in the sense path.
+- Crossings without a row: the swing is below 6.0 V at ss, -40 C (5.90 V) and at ff, 125 C with
+  the low supplies (5.97 V), and start_trip is 0.83 ns at ff, 125 C low and 0.72 ns at ff, 125 C
+  with the high supplies.
+- The shortest charge pulse (0.52 ns at ff_cold) lies below the ls6_pulse sweep.
+- Layout of both cells, then every row on the extracted netlists.
