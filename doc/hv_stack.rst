@@ -125,9 +125,11 @@ reaching v66, so it must be checked again with the real ls_6v6.
 With the new ls_6v6 driving gp, the margin is gone. Its output takes about 0.8 ns at ss_hot to
 lift gp from v33 to P0's cut-off, and gp then creeps up over the last 0.15 V, so P0 still
 conducts while most of the coupled charge arrives and returns it to the rail. In the window bench
-on the schematic (One-shot and interlock, Results), cath settles at 6.003 V at ss_hot however long
-P0 stays on (6.016 V with 36 um or 45 um pull-up devices). With an ideal gp edge (0.1 ns, the same
-delay and on-time, a scratch copy of the same deck) it settles at 6.040 V. The swing at ss_hot
+on the schematic at commit 7d1ea84, cath settled at 6.003 V at most at ss_hot for the longest
+charge pulse tried (6.016 V with 36 um or 45 um pull-up devices). With the ls_6v6 merged at commit
+fd1871a it reaches 5.971 V at most (One-shot and interlock, Charge pulse and tail). With gp driven
+instead by an ideal 0.1 ns edge, 1.05 ns after ls_3v3's output (a scratch copy of the deck of
+commit 652b0d2), it settles at 6.040 V. The swing at ss_hot
 therefore rests on ls_6v6's rising edge, not on the stack's widths.
 
 Pull-up width and the start photon
@@ -140,12 +142,13 @@ Start photon). A wider pull-up shortens the first term. The runs below widen P0 
 in scratch copies of commit 652b0d2 (``signoff sim`` of the ls_6v6, stack, chain and window
 benches, ``--schematic --samples 0``, at the three corners and at each row's own crossings). The
 one-shot's charge pulse is the same in all three, so the window rows show the stack alone. The
-area comes from the layout generator run on the same widths.
+box is the bounding box that the layout generator reports for the same widths (sign-off gives
+465 um2 for the drawn 27 um cell).
 
 =================================== ========= ========= =========
 figure                              27 um     36 um     45 um
 =================================== ========= ========= =========
-hv_stack area, um2                  459       512       554
+hv_stack box, um2                   459       512       554
 ls6_i66 at tt, uA                   25.1      28.6      32.1
 ls6_i66 at ff_cold, uA              27.7      31.7      35.6
 ls6_i66, high supplies, most, uA    29.3      33.2      37.3
@@ -158,14 +161,14 @@ cath half swing to 95 %, tt, ns     0.42      0.34      0.29
 =================================== ========= ========= =========
 
 Each um of P0 adds about 0.4 uA of gate charge to ls_6v6's v66 current (10.5 to 12 uA at
-27 um), and its delays grow by about 9 ps per um at ss_hot. At 36 um ls6_i66 exceeds 30 uA at
+27 um), and its delays grow by 5 to 9 ps per um at ss_hot. At 36 um ls6_i66 exceeds 30 uA at
 ff_cold and at the high supplies, and ls6_pulse exceeds 0.15 ns at ss_hot. The start photon would
-need about 45 um at ss_hot with the present tail (0.41 + 0.35 - 0.1 + 0.02 ns), which exceeds
-both rows by far. P1 alone at 40 um (P0 at 27 um) shortens the rise at ss_hot from 0.59 to
+have needed about 45 um at ss_hot with the tail of those runs (0.41 + 0.35 - 0.1 + 0.02 ns),
+which exceeds both rows by far. P1 alone at 40 um (P0 at 27 um) shortens the rise at ss_hot from 0.59 to
 0.54 ns only, because P0 sets most of the resistance late in the edge, and P0 narrower than P1
 (22 um and 36 um) lowers the swing at ss_hot to 5.96 V. The pull-up therefore stays at 27 um,
-and start_trip at ss_hot stays open (signoff/pending) until ls_6v6 can drive a wider P0 within
-its current row, or the sense path moves its detector to pm.
+and start_trip at ss_hot stays on its limit (One-shot and interlock, Start photon) until ls_6v6
+can drive a wider P0 within its current row, or the sense path moves its detector to pm.
 
 Layout
 ------

@@ -194,7 +194,16 @@ window_long). A current below 4 uA lengthens it further, but it is not a setting
 because at ss_hot a window much longer than 6.9 ns puts an end photon's flag after the next clock
 edge (design review, note after R5).
 
-@IWIN@
+========= ======== ======== ========
+iwin      tt       ss_hot   ff_cold
+========= ======== ======== ========
+4 uA      7.55 ns  6.93 ns  7.90 ns
+10 uA     3.43 ns  3.24 ns  3.55 ns
+40 uA     1.20 ns  1.78 ns  0.84 ns
+========= ======== ======== ========
+
+Windows from the runs of Results, the 10 uA column from the same command with ``--at
+i_win=1e-5``.
 
 Charge pulse and tail
 ---------------------
@@ -203,29 +212,68 @@ At tt and ff_cold the swing has margin, so the charge can end shortly after cath
 of its level. At ss_hot the rail is 5.94 V, and cath exceeds 6.0 V only through the charge that
 P0's turn-off couples into it. ls_6v6 lifts gp slowly at ss_hot (hv_stack, Swing at ss_hot), so
 most of that charge flows back through P0 before it is off, and the swing stays below 6.0 V for
-every charge pulse. The width of DN was therefore chosen for the rows that a pulse can meet,
-charge_tail and start_trip at tt and ff_cold and the window at every corner. The table shows the
+every charge pulse (5.97 V at most, for the longest pulse tried). The width of DN was therefore
+chosen for the rows that a pulse can meet: charge_tail and start_trip at every corner, within
+the resolution of a width step, and the window at every corner. The table shows the
 trade. It comes from scratch copies of the decks of the Results run with only DN's width changed.
 
-@DNSWEEP@
+====== ============ ============ ============ ============ ============
+DN     swing ss_hot tail ss_hot trip ss_hot tail tt      trip tt
+um     V            ns           ns           ns           ns
+====== ============ ============ ============ ============ ============
+4.5    5.971        0.36         0.87         0.28         0.67
+5.0    5.953        0.30         0.81         0.25         0.64
+6.0    5.898        0.21         0.70         0.11         0.56
+6.5    5.882        0.17         0.66         0.09         0.54
+7.0    5.824        0.14         0.62         0.07         0.52
+====== ============ ============ ============ ============ ============
+
+DN is drawn at 6.0 um. At 6.5 um every row would hold but window_swing at ss_hot, yet at ss,
+-40 C the swing would fall to 4.89 V, because the charge pulse there is already the shortest
+that the new ls_6v6 passes whole.
 
 The charge pulse at the D18 input is 0.52 ns at ff_cold, 0.84 ns at tt and 1.31 ns at ss_hot.
-P0's on-time (gp low, midpoint to midpoint) is 0.10, 0.13 and 0.17 ns longer, the offset of the
-two shifters (Level shifters, Schematic figures of ls_6v6). Note that 0.52 ns lies below the
+P0's on-time (gp low, midpoint to midpoint) is 0.04, 0.01 and -0.00 ns longer, the offset of the
+two shifters in this bench (Level shifters gives the offset of ls_6v6's own bench). Note that 0.52 ns lies below the
 0.6 ns at which the ls6_pulse sweep starts. The pulse reaches gp in every run, with the offset
 above.
 
 Results
 -------
 
-@RUN@
+The figures come from ``signoff sim signoff/gate_channel.toml window --corner C --schematic
+--samples 0`` for C in tt, ss_hot and ff_cold, on the schematics at commit fd1871a (after the merge
+of ls6-successor). Each run also covers the rows at -40 C, at 125 C with the low supplies, at the
+high supplies and at 4 uA, so ss at -40 C is ss_hot's -40 C run and ff at 125 C with the low
+supplies is ff_cold's. Low and high name the supplies of a crossing.
 
-@RESULTS@
+=================== ====== ====== ====== ====== ====== ====== ======
+condition           window swing  gap    tail   rise   trip   stress
+                    ns     V      ns     ns     ns     ns     V
+=================== ====== ====== ====== ====== ====== ====== ======
+tt                  1.20   6.486  0.36   0.11   0.38   0.56   1.61
+ss_hot              1.78   5.898  0.49   0.21   0.55   0.700  2.05
+ff_cold             0.84   7.020  0.25   0.05   0.27   0.48   0.82
+ss, -40 C           1.51   5.588  0.73   0.10   0.36   0.44   1.69
+ff, 125 C, low      1.55   5.927  0.40   0.20   0.48   0.71   2.06
+ss, -40 C, high     1.19   6.584  0.61   0.03   0.27   0.42   0.85
+ff, 125 C, high     1.17   7.174  0.29   0.08   0.39   0.65   1.35
+limit               2.0    6.0    0      0.25          0.7    0
+=================== ====== ====== ====== ====== ====== ====== ======
+
+Window is window_min_ns at 40 uA, gap charge_gap_ns, tail charge_tail_ns, rise rise_95_ns and
+trip start_trip_ns. Every row is met at tt and ff_cold. At ss_hot window_swing misses (5.898 V)
+and start_trip misses by 0.3 ps (0.70025 ns). charge_gap is positive at every corner and
+crossing. The rows for the swing, tail and trip hold at the three corners only, so the crossings
+without a row are listed as they are: the swing is 5.59 V at ss, -40 C, where the new ls_6v6
+shortens P0's on-time by 0.15 ns against the charge pulse, and the trip is 0.71 ns at ff, 125 C
+with the low supplies.
 
 The window row with 30 mismatch samples at tt (``signoff sim signoff/gate_channel.toml window
---corner tt --schematic --samples 30``) gives @MC@. The least stress margin of the bench,
-@STRESS@, is the gate of sp in ls_6v6 at ss, -40 C and the high supplies, as in the ls_6v6 bench.
-No device of the one-shot or the interlock comes near its ratings.
+--corner tt --schematic --samples 30``) gives a window of 1.15 to 1.23 ns (least margin at sample 11), and stress_window 1.60 to 1.61 V. The least stress margin of the bench,
+0.82 V at ff_cold (0.85 V at ss, -40 C with the high supplies), is LS in the interlock, whose
+gate sees 4.68 V to its drain while y is pulled below ground at the start of the charge. No
+device of the one-shot comes near its ratings.
 
 The fault iwin_mirror_shorted (tests/faults/iwin_mirror_shorted.patch) ties the gate of MO to
 vss. The timing node then never discharges, the window never closes, and window_corners reads
@@ -242,24 +290,38 @@ therefore about the rise from half swing to 95 %, plus the charge tail, less the
 plus 0.2 ns x ln((V_stall - v_bo) / (2.0 V - v_bo)) with v_bo = 1.0 V. The stall is read from the
 waveforms of the same runs, at gp's rising midpoint in the photon cycle.
 
-@TRIP@
+========= ====== ====== ====== ======== ======== ========
+corner    rise   tail   stall  estimate measured error
+          ns     ns     V      ns       ns       ns
+========= ====== ====== ====== ======== ======== ========
+tt        0.38   0.11   2.78   0.51     0.56     -0.05
+ss_hot    0.55   0.21   2.03   0.67     0.70     -0.03
+ff_cold   0.27   0.05   3.87   0.43     0.48     -0.05
+========= ====== ====== ====== ======== ======== ========
 
 The estimate runs 0.03 to 0.05 ns short, because P0 does not stop at gp's midpoint but still
-feeds cath while gp finishes its slow rise. At ss_hot the trip misses its 0.7 ns by 0.18 ns.
-The rise alone there is 0.58 ns, so the row needs a faster pull-up, and 45 um pull-up devices
-would need more gate charge than ls_6v6 may take (hv_stack, Pull-up width and the start photon).
+feeds cath while gp finishes its slow rise. At ss_hot the trip sits on its 0.7 ns limit. The
+rise alone there is 0.55 ns, so margin needs a faster pull-up, and wider pull-up devices need
+more gate charge than ls_6v6 may take (hv_stack, Pull-up width and the start photon).
 
 Supply currents
 ---------------
 
 Means over the three dark cycles after the first, at the shortest setting, same runs.
 
-@SUPPLY@
+========= ======== ========= ======== ======== ========
+corner    one-shot interlock ls_3v3   v33      v66
+          vdd, uA  v33, uA   vdd, uA  uA       uA
+========= ======== ========= ======== ======== ========
+tt        84.0     21.0      13.6     105.9    139.6
+ss_hot    79.4     19.0      12.2     91.1     126.7
+ff_cold   88.5     23.1      15.0     127.3    152.6
+========= ======== ========= ======== ======== ========
 
 The one-shot's own current is its figure less the 40 uA of the window pin. The interlock takes
 3.1 to 4.5 uA from gp, that is from v66 through ls_6v6's output (tt 3.3, ss_hot 3.1, ff_cold
-4.5 uA, read with a 0 V source in series with LA in scratch copies of the same decks), mostly to
-charge x from ground to v66 in each cycle. That current lies outside the v66 budget of the plan.
+4.5 uA, read with a 0 V source in series with LA in scratch copies of the decks of commit 7d1ea84,
+before the merge of the new ls_6v6), mostly to charge x from ground to v66 in each cycle. That current lies outside the v66 budget of the plan.
 
 Area
 ----
@@ -275,14 +337,14 @@ one-shot's allocation by about 1000 um2, which must come from the spare and the 
 Open items
 ----------
 
-- window_swing at ss_hot (5.976 V): with the present ls_6v6 no charge pulse lifts cath above
-  6.0 V at ss_hot (6.003 V at most, for an unlimited on-time). The fix is a faster rising edge
-  of gp.
-- charge_tail (0.35 ns) and start_trip (0.88 ns) at ss_hot: the pulse is set for tt. start_trip
-  needs a pull-up of about 45 um, which needs ls_6v6 to drive more gate charge within its 30 uA
-  row, or a detector on pm in the sense path.
-- Crossings without a row: the swing is below 6.0 V at ss, -40 C (5.90 V) and at ff, 125 C with
-  the low supplies (5.97 V), and start_trip is 0.83 ns at ff, 125 C low and 0.72 ns at ff, 125 C
-  with the high supplies.
+- window_swing at ss_hot (5.898 V): with the present ls_6v6 no charge pulse lifts cath above
+  6.0 V at ss_hot. The fix is a faster rising edge of gp.
+- start_trip at ss_hot (0.70025 ns): on its limit. Margin needs a wider pull-up, which ls_6v6
+  cannot drive within its 30 uA row, or a detector on pm in the sense path.
+- Crossings without a row: the swing is 5.59 V at ss, -40 C and 5.93 V at ff, 125 C with the
+  low supplies, and start_trip is 0.71 ns at ff, 125 C with the low supplies.
+- The charge pulse does not follow the corner as the stack does: a D18 delay grows about 1.5
+  times from tt to ss_hot, where the on-time would have to grow 1.7 times, and the new ls_6v6
+  shortens the on-time by 0.15 ns at ss, -40 C.
 - The shortest charge pulse (0.52 ns at ff_cold) lies below the ls6_pulse sweep.
 - Layout of both cells, then every row on the extracted netlists.
