@@ -347,4 +347,9 @@ Open items
   times from tt to ss_hot, where the on-time would have to grow 1.7 times, and the new ls_6v6
   shortens the on-time by 0.15 ns at ss, -40 C.
 - The shortest charge pulse (0.52 ns at ff_cold) lies below the ls6_pulse sweep.
+- With the extracted ls_3v3, ls_6v6 and hv_stack around the two schematics (the schematic items
+  of the CI run of commit 8f5926a), P0's on-time is shorter than in the runs above, because DN
+  was sized on the shifters' schematics. cath then reaches 5.71 V at tt, 5.39 V at ss_hot and
+  3.06 V at ss, -40 C, and charge_tail reads 1000 ns at ff_cold. The charge pulse must be sized
+  again against the extracted ls_6v6 before the layouts of the two cells are drawn.
 - Layout of both cells, then every row on the extracted netlists.
