@@ -218,7 +218,7 @@ the resolution of a width step, and the window at every corner. The table shows 
 trade. It comes from scratch copies of the decks of the Results run with only DN's width changed.
 
 ====== ============ ============ ============ ============ ============
-DN     swing ss_hot tail ss_hot trip ss_hot tail tt      trip tt
+DN     swing ss_hot tail ss_hot  trip ss_hot  tail tt      trip tt
 um     V            ns           ns           ns           ns
 ====== ============ ============ ============ ============ ============
 4.5    5.971        0.36         0.87         0.28         0.67
