@@ -81,6 +81,9 @@ Ven en 0 pwl(0 0 \{t_photon\} 0 \{t_photon + 1p\} 1 \{t_photon + 5n\} 1 \{t_phot
 Btrig trig 0 V = v(en) / (1 + exp(-(v(cath) - \{v66/2\}) / 0.02))
 Tphoton trig 0 photon 0 Z0=50 TD=100p
 Rphoton photon 0 50
+* The bench starts idle with the window closed: the window latch also has a metastable operating
+* point, which the solver finds at ff_cold, and from there the first cycle starts with cath high.
+.nodeset v(win)=\{vdd\}
 .tran 20p \{t_first + n_dark/f_clk + 5n\} 0 20p
 .include ../../benches/window_measure.spice
 .include ../../benches/stress_save.spice"}
