@@ -99,6 +99,12 @@ repeat $&m_dark
   if t_gp > t_cycle & t_gn > t_cycle
     let gap = (t_gn - t_gp) * 1e9
   end
+  if t_gp <= t_cycle
+    echo "Note: window measures: cycle $&cycle: gp never rose through its midpoint"
+  end
+  if t_gn <= t_cycle
+    echo "Note: window measures: cycle $&cycle: gn never rose through its midpoint"
+  end
   if gap < charge_gap_ns
     let charge_gap_ns = gap
   end
@@ -110,6 +116,9 @@ repeat $&m_dark
   let tail = 1000
   if t_gp > t_cycle & t_95 > t_cycle
     let tail = (t_gp - t_95) * 1e9
+  end
+  if t_95 <= t_cycle
+    echo "Note: window measures: cycle $&cycle: cath never rose through 95 % of its high level"
   end
   if tail > charge_tail_ns
     let charge_tail_ns = tail

@@ -37,6 +37,13 @@ proc check_case {path} {
         return [expr {[regexp -line {^Error: window measures} $output] ? "ok" : "no error line"}]
     }
 
+    # notes that must be printed
+    foreach {line note} [regexp -all -line -inline {^\* note (.*)$} $text] {
+        if {[string first $note $output] < 0} {
+            return "no note: $note"
+        }
+    }
+
     foreach pair $expected {
         lassign [split $pair =] figure value
         if {![dict exists $values $figure]} {
