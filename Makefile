@@ -5,12 +5,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 WIDTHS := data/widths.tcl layout/fingers.tcl
 
-CELLS := hv_stack ls_3v3 ls_6v6 clamp
-# Cells drawn as schematics only, until their layout generators exist
-SCHEMATICS := oneshot interlock
+CELLS := hv_stack ls_3v3 ls_6v6 clamp oneshot interlock
 BENCHES := stack ls_3v3 ls_6v6 chain clamp powerup window
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -31,7 +29,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) | xschem-home
 	@$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) $< > build/netlist/$*.out 2>&1 || { cat build/netlist/$*.out; exit 1; }
 	@test -s $@
 
-build/benches/%.spice: xschem/tb_%.sch $(CELLS:%=xschem/%.sym) $(SCHEMATICS:%=xschem/%.sym) $(WIDTHS) | xschem-home
+build/benches/%.spice: xschem/tb_%.sch $(CELLS:%=xschem/%.sym) $(WIDTHS) | xschem-home
 	@mkdir -p $(@D)
 	@echo "bench deck: $*"
 	@$(XSCHEM) -o $(@D) -N $*.spice $< > build/benches/$*.out 2>&1 || { cat build/benches/$*.out; exit 1; }

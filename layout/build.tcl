@@ -5,6 +5,8 @@ source [file join $here hv_stack.tcl]
 source [file join $here ls_3v3.tcl]
 source [file join $here ls_6v6.tcl]
 source [file join $here clamp.tcl]
+source [file join $here oneshot.tcl]
+source [file join $here interlock.tcl]
 source [file join $here .. data widths.tcl]
 
 # Draw hv_stack from the widths file
@@ -46,4 +48,24 @@ clamp::draw $widths
 select top cell
 puts "layout: clamp box [box values]"
 writeall force clamp
+
+# Draw the one-shot
+puts "layout: oneshot"
+load oneshot -silent
+units microns
+snap internal
+oneshot::draw $widths
+select top cell
+puts "layout: oneshot box [box values]"
+writeall force oneshot
+
+# Draw the interlock
+puts "layout: interlock"
+load interlock -silent
+units microns
+snap internal
+interlock::draw $widths
+select top cell
+puts "layout: interlock box [box values]"
+writeall force interlock
 quit -noprompt

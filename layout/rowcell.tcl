@@ -15,6 +15,9 @@ namespace eval rowcell {
     variable track 0.3
     variable pitch 0.7
     variable clear 1.0
+
+    # Room for the riser of a lone device's own guard ring, um
+    variable guard_room 1.0
 }
 
 # Paint a stacked via from metal1 to metal3 at x y, with pads that meet every enclosure rule
@@ -70,7 +73,8 @@ proc rowcell::free_x {risers x0 x1} {
 
 # Draw a cell from its device list.
 # groups is a list of {kind devices}, kind one of substrate, nwell, own, domain. Wells of the
-# own group can rise above v33, so the group gets a p+ ring on vss of its own.
+# own group can rise above v33, so the group gets a p+ ring on vss of its own. The deep n-well
+# and n+ ring of a domain group are on v66, or on the net named after it, as in {domain v33}.
 # Each device is a dict: name, kind (nfet or pfet), w, l, and nets d g s b.
 # ports lists the port nets in order; labels lists inner nets to label.
 proc rowcell::draw {groups ports labels} {
@@ -82,6 +86,7 @@ proc rowcell::draw {groups ports labels} {
     variable track
     variable pitch
     variable clear
+    variable guard_room
 
     # Draw every device, its ring metal on the left for the body
     set placed {}
@@ -92,6 +97,11 @@ proc rowcell::draw {groups ports labels} {
     set guards {}
     foreach group $groups {
         lassign $group kind devices
+        if {[llength $kind] > 1} {
+            lassign $kind kind domain_net
+        } elseif {$kind eq "domain"} {
+            set domain_net v66
+        }
         if {$previous ne ""} {
             set x [expr {$x + ($kind eq "domain" || $previous eq "domain" ? $gap_domain : $gap_wells)}]
         }
@@ -100,6 +110,9 @@ proc rowcell::draw {groups ports labels} {
         }
         if {$kind eq "own"} {
             set x [expr {$x + [domain::guard_margin]}]
+            if {[llength $devices] == 1} {
+                set x [expr {$x + $guard_room}]
+            }
         }
         set first 1
         set last_kind ""
@@ -134,7 +147,15 @@ proc rowcell::draw {groups ports labels} {
 
         # Ring the own wells on vss
         if {$kind eq "own"} {
-            lappend guards [domain::guard [lrange $placed end-[expr {[llength $devices] - 1}] end]]
+            set members [lrange $placed end-[expr {[llength $devices] - 1}] end]
+
+            # Widen a lone device's guard to the left, where its ring riser can stand clear
+            # of the device's own risers
+            if {[llength $devices] == 1} {
+                lassign [devices::shift [lindex $members 0] [dict get [lindex $members 0] well]] wx0 wy0 - wy1
+                lappend members [dict create origin {0 0} well [list [expr {$wx0 - $guard_room}] $wy0 $wx0 $wy1]]
+            }
+            lappend guards [domain::guard $members]
             set x [expr {$x + [domain::guard_margin]}]
         }
 
@@ -207,7 +228,7 @@ proc rowcell::draw {groups ports labels} {
         lassign $inner nx0 ny0 nx1 ny1
         lassign $outer px0 py0 px1 py1
         set half [expr {$domain::ring_width / 2}]
-        foreach {net x0 x1 y} [list v66 $nx0 $nx1 [expr {$ny1 + $half}] vss $px0 $px1 [expr {$py1 + $half}]] {
+        foreach {net x0 x1 y} [list $domain_net $nx0 $nx1 [expr {$ny1 + $half}] vss $px0 $px1 [expr {$py1 + $half}]] {
             set x [free_x $risers [expr {$x0 + 0.3}] [expr {$x1 - 0.3}]]
             stack $x $y
             lappend risers [list $net $x $y]
