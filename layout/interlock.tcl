@@ -16,21 +16,23 @@ namespace eval interlock {
         }
         substrate {
             ld  nfet 0.5 {s c3 vss vss}
-            i3n nfet 1   {c3 c2 vss vss}
-            i2n nfet 0.5 {c2 c1 vss vss}
-            i1n nfet 1   {c1 chg vss vss}
             nb  nfet 0.5 {n1 s vss vss}
             na  nfet 0.5 {nb win n1 vss}
             on  nfet 0.5 {gn nb vss vss}
         }
         nwell {
+            kp  pfet 0.5 {s nb v33 v33}
+            pa  pfet 0.5 {nb win v33 v33}
             op  pfet 0.5 {gn nb v33 v33}
             kb  pfet 1   {nb gn v33 v33}
-            pa  pfet 0.5 {nb win v33 v33}
-            kp  pfet 0.5 {s nb v33 v33}
-            i1p pfet 1   {c1 chg v33 v33}
-            i2p pfet 0.5 {c2 c1 v33 v33}
             i3p pfet 1   {c3 c2 v33 v33}
+            i2p pfet 0.5 {c2 c1 v33 v33}
+            i1p pfet 1   {c1 chg v33 v33}
+        }
+        substrate {
+            i1n nfet 1   {c1 chg vss vss}
+            i2n nfet 0.5 {c2 c1 vss vss}
+            i3n nfet 1   {c3 c2 vss vss}
         }
     }
 }

@@ -6,26 +6,28 @@ namespace eval oneshot {
     # Devices by well: name kind length and nets d g s b; widths come from the widths file.
     # CT is the timing capacitor, an nfet with its gate on t and every other terminal on vss.
     variable groups {
+        nwell {
+            b2p pfet 0.5  {chg pb vdd vdd}
+            b1p pfet 0.5  {pb p vdd vdd}
+            ec  pfet 0.5  {p clk vdd vdd}
+            ed  pfet 0.5  {p cd vdd vdd}
+            dp  pfet 0.5  {cd clk vdd vdd}
+        }
         substrate {
-            ct  nfet 2    {vss t vss vss}
+            dn  nfet 1.96 {cd clk vss vss}
+            eb  nfet 0.5  {e1 cd vss vss}
+            ea  nfet 0.5  {p clk e1 vss}
+            b1n nfet 0.5  {pb p vss vss}
+            b2n nfet 0.5  {chg pb vss vss}
+            sn  nfet 0.5  {win pb vss vss}
+            fn  nfet 0.5  {w win vss vss}
+            kn  nfet 2    {win w vss vss}
             md  nfet 1    {iwin iwin vss vss}
             mo  nfet 1    {m iwin vss vss}
             ts  nfet 0.5  {t w m vss}
-            kn  nfet 2    {win w vss vss}
-            fn  nfet 0.5  {w win vss vss}
-            sn  nfet 0.5  {win pb vss vss}
-            b2n nfet 0.5  {chg pb vss vss}
-            b1n nfet 0.5  {pb p vss vss}
-            ea  nfet 0.5  {p clk e1 vss}
-            eb  nfet 0.5  {e1 cd vss vss}
-            dn  nfet 1.96 {cd clk vss vss}
+            ct  nfet 2    {vss t vss vss}
         }
         nwell {
-            dp  pfet 0.5  {cd clk vdd vdd}
-            ed  pfet 0.5  {p cd vdd vdd}
-            ec  pfet 0.5  {p clk vdd vdd}
-            b1p pfet 0.5  {pb p vdd vdd}
-            b2p pfet 0.5  {chg pb vdd vdd}
             tp  pfet 0.5  {t w vdd vdd}
             rp  pfet 0.5  {win t vdd vdd}
             fp  pfet 0.5  {w win vdd vdd}

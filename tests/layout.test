@@ -40,4 +40,82 @@ test rects-missing "a missing cell file fails" -body {
     magtools::read_rects [file join $::root build no_such_cell.mag]
 } -returnCodes error -match glob -result {*is missing}
 
+# Device tables of the row cells against their schematics
+source [file join $::root layout oneshot.tcl]
+source [file join $::root layout interlock.tcl]
+
+# Return the devices of a subcircuit netlist as name -> {kind length width d g s b}
+proc netlist_devices {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    set result [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np]fet)_g5v0d10v5\s} $line -> name d g s b kind]} {
+            continue
+        }
+        regexp {\sL=(\S+)} $line -> length
+        regexp {\sW=(\S+)} $line -> width
+        dict set result [string tolower $name] [list $kind $length $width $d $g $s $b]
+    }
+    return $result
+}
+
+# Return the devices of a generator's table in the same form
+proc table_devices {cell groups widths} {
+    set result [dict create]
+    foreach {kind devices} $groups {
+        foreach {name type length nets} $devices {
+            dict set result $name [list $type $length [device_width $widths $cell $name] {*}$nets]
+        }
+    }
+    return $result
+}
+
+# Return the devices on which two device dicts differ, with both entries
+proc device_differences {table schematic} {
+    set differences {}
+    foreach name [lsort -unique [concat [dict keys $table] [dict keys $schematic]]] {
+        set drawn [expr {[dict exists $table $name] ? [dict get $table $name] : "missing"}]
+        set expected [expr {[dict exists $schematic $name] ? [dict get $schematic $name] : "missing"}]
+        set same [expr {[llength $drawn] == [llength $expected]}]
+        foreach a $drawn b $expected {
+            if {!$same} break
+            if {[string is double -strict $a] && [string is double -strict $b]} {
+                set same [expr {abs($a - $b) < 1e-9}]
+            } else {
+                set same [expr {$a eq $b}]
+            }
+        }
+        if {!$same} {
+            lappend differences [list $name $drawn $expected]
+        }
+    }
+    return $differences
+}
+
+foreach cell {oneshot interlock} {
+    test table-$cell "the $cell generator draws the devices, nets, lengths and widths of its schematic" -body {
+        source [file join $::root data widths.tcl]
+        exec make -C $::root build/netlist/$cell.spice 2>@1
+        set schematic [netlist_devices [file join $::root build netlist $cell.spice]]
+        puts "    $cell: [dict size $schematic] devices in the schematic"
+        device_differences [table_devices $cell [set ${cell}::groups] $widths] $schematic
+    } -result {}
+}
+
+test table-wrong-net "a gate on the wrong net is reported with both entries" -body {
+    device_differences {mo {nfet 1 4.0 m vss vss vss}} {mo {nfet 1 4.0 m iwin vss vss}}
+} -result {{mo {nfet 1 4.0 m vss vss vss} {nfet 1 4.0 m iwin vss vss}}}
+
+test table-missing-device "a device drawn but not in the schematic, and one the other way, are both reported" -body {
+    device_differences {la {pfet 0.5 2.0 x v33 gp gp}} {lb {nfet 0.5 2.0 x v33 y y}}
+} -result {{la {pfet 0.5 2.0 x v33 gp gp} missing} {lb missing {nfet 0.5 2.0 x v33 y y}}}
+
+test table-width "widths that differ by a step of the grid are reported, equal ones in another spelling are not" -body {
+    device_differences {dn {nfet 1.96 5.0 cd clk vss vss} dp {pfet 0.5 2 cd clk vdd vdd}} \
+        {dn {nfet 1.96 5.005 cd clk vss vss} dp {pfet 0.5 2.0 cd clk vdd vdd}}
+} -result {{dn {nfet 1.96 5.0 cd clk vss vss} {nfet 1.96 5.005 cd clk vss vss}}}
+
 cleanupTests
