@@ -40,5 +40,6 @@ namespace eval interlock {
 # Draw the interlock into the current cell from the widths dict
 proc interlock::draw {widths} {
     variable groups
-    rowcell::draw_table interlock $groups $widths {win chg gp gn v33 vss} {x y s c1 c2 c3 nb n1}
+    rowcell::draw_table interlock $groups $widths {win chg gp gn v33 vss} {x y s c1 c2 c3 nb n1} \
+        {x y s nb gn n1 gp}
 }

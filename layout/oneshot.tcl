@@ -39,5 +39,6 @@ namespace eval oneshot {
 # Draw the one-shot into the current cell from the widths dict
 proc oneshot::draw {widths} {
     variable groups
-    rowcell::draw_table oneshot $groups $widths {clk iwin win chg vdd vss} {cd p e1 pb t w m}
+    rowcell::draw_table oneshot $groups $widths {clk iwin win chg vdd vss} {cd p e1 pb t w m} \
+        {t cd w win m p pb e1 clk}
 }

@@ -40,7 +40,7 @@ proc rowcell::via2 {x y} {
 
 # Draw a cell from a table of groups: kind, then name kind length {d g s b} for each device,
 # with the widths taken from the widths dict under the cell's name
-proc rowcell::draw_table {cell groups widths ports labels} {
+proc rowcell::draw_table {cell groups widths ports labels {nearest {}}} {
     set layout {}
     foreach {kind devices} $groups {
         set specs {}
@@ -51,7 +51,7 @@ proc rowcell::draw_table {cell groups widths ports labels} {
         }
         lappend layout [list $kind $specs]
     }
-    return [draw $layout $ports $labels]
+    return [draw $layout $ports $labels $nearest]
 }
 
 # Return an x between x0 and x1 at least 0.7 um from every riser
@@ -76,8 +76,9 @@ proc rowcell::free_x {risers x0 x1} {
 # own group can rise above v33, so the group gets a p+ ring on vss of its own. The deep n-well
 # and n+ ring of a domain group are on v66, or on the net named after it, as in {domain v33}.
 # Each device is a dict: name, kind (nfet or pfet), w, l, and nets d g s b.
-# ports lists the port nets in order; labels lists inner nets to label.
-proc rowcell::draw {groups ports labels} {
+# ports lists the port nets in order; labels lists inner nets to label. nearest lists nets whose
+# tracks come first, nearest the row, to keep their risers short.
+proc rowcell::draw {groups ports labels {nearest {}}} {
     variable gap_same
     variable gap_island
     variable gap_wells
@@ -247,8 +248,14 @@ proc rowcell::draw {groups ports labels} {
         set top [expr {max($top, $gy1 + $domain::ring_width)}]
     }
 
-    # One metal2 track per net above the row, in order of first use
+    # One metal2 track per net above the row, the nearest nets first, then in order of first use
     set nets {}
+    foreach net $nearest {
+        if {[lsearch -exact -index 0 $risers $net] < 0} {
+            error "net $net reaches no device"
+        }
+        lappend nets $net
+    }
     foreach item $risers {
         set net [lindex $item 0]
         if {$net ni $nets} {
