@@ -19,11 +19,11 @@ namespace eval oneshot {
             ea  nfet 0.5  {p clk e1 vss}
             b1n nfet 0.5  {pb p vss vss}
             b2n nfet 0.5  {chg pb vss vss}
-            sn  nfet 0.5  {win pb vss vss}
-            fn  nfet 0.5  {w win vss vss}
-            kn  nfet 2    {win w vss vss}
             md  nfet 1    {iwin iwin vss vss}
             mo  nfet 1    {m iwin vss vss}
+            sn  nfet 0.5  {win pb vss vss}
+            kn  nfet 2    {win w vss vss}
+            fn  nfet 0.5  {w win vss vss}
             ts  nfet 0.5  {t w m vss}
             ct  nfet 2    {vss t vss vss}
         }
@@ -40,5 +40,5 @@ namespace eval oneshot {
 proc oneshot::draw {widths} {
     variable groups
     rowcell::draw_table oneshot $groups $widths {clk iwin win chg vdd vss} {cd p e1 pb t w m} \
-        {t cd w win m p pb e1 clk}
+        {t w cd win m p pb e1 clk}
 }
