@@ -12,8 +12,9 @@ every corner.
 
 Both cells use only thick-oxide devices (``sky130_fd_pr__nfet_g5v0d10v5`` and
 ``__pfet_g5v0d10v5``). The one-shot is placed in D18 and the interlock in D33. Their widths are
-kept in data/widths.tcl under ``oneshot`` and ``interlock``. Both are drawn as schematics only so
-far, and every figure on this page comes from the schematic.
+kept in data/widths.tcl under ``oneshot`` and ``interlock``. Both are laid out by the row
+generator (Layout and area). The figures on this page come from the schematics unless a section
+says otherwise.
 
 Ports
 -----
@@ -323,16 +324,64 @@ The one-shot's own current is its figure less the 40 uA of the window pin. The i
 4.5 uA, read with a 0 V source in series with LA in scratch copies of the decks of commit 7d1ea84,
 before the merge of the new ls_6v6), mostly to charge x from ground to v66 in each cycle. That current lies outside the v66 budget of the plan.
 
-Area
-----
+Layout and area
+---------------
 
-Neither cell is laid out yet. ls_3v3, drawn by the row generator with every device in its own
-guard ring, takes 1185 um2 for 18 devices and 104 um of gate width. Scaled by device count, the
-one-shot (21 devices, 99 um) would take about 1400 um2 against its 1500 um2 allocation. The
-interlock (17 devices, 40 um) would take about 1100 um2, and more for its special wells: LA's
-n-well rises to v66 and needs the p+ ring on vss, and LB and LS need isolated p-wells in a deep
-n-well. The plan allocates no area to the interlock, so together the two cells exceed the
-one-shot's allocation by about 1000 um2, which must come from the spare and the routing share.
+Both cells are drawn by layout/oneshot.tcl and layout/interlock.tcl on the row generator, as
+ls_3v3 is: one row of devices, each in its own guard ring, and a metal2 track per net above the
+row. The tracks of the nets that set the timing are placed nearest the row (t, w and cd in the
+one-shot, c1 to c3 and the path from x to gn in the interlock).
+
+The one-shot has an n-well on vdd at each end. The charge devices sit at the left boundary
+between n-well and substrate, and the timer and the window latch at the right one, so that t, w
+and win stay short. The interlock starts with LA in an n-well of its own on gp, inside a p+ ring
+on vss, because that well rises to v66. LB and LS follow in p-well islands on y and s, in a deep
+n-well on v33 with an n+ ring on v33 and a p+ ring on vss around it. The inverters I1 to I3 sit
+beside each other, then the NAND and the output inverter.
+
+========= ======= ================= ======= ==========
+cell      devices outline, um       um2     allocation
+========= ======= ================= ======= ==========
+oneshot   21      87.42 x 17.22     1505    1500 um2
+interlock 17      80.05 x 20.17     1633    none
+========= ======= ================= ======= ==========
+
+Areas from ``signoff run signoff/gate_channel.toml --only drc,lvs,pex`` at commit c652677, where
+both cells pass DRC and LVS. With DN at 5.25 um the one-shot exceeds its allocation by 5 um2,
+because DN then needs two fingers of its 1.96 um length. The interlock takes more than the
+1100 um2 scaled from ls_3v3, for LA's ring and the deep n-well.
+
+Note that the guard ring check cannot judge the interlock, because it requires a v66 port, which
+the interlock does not have. The check was run once on a copy of the GDS with a v66 label added
+on gp, and it found both the deep n-well and LA's n-well inside closed p+ rings on vss.
+
+The wiring adds 5 to 21 fF to every inner net of both cells (t 9 fF, cd 9 fF, w and win 14 fF,
+p 17 fF and pb 21 fF in the one-shot, c1 7 fF and c2 13 fF in the interlock). On the extracted
+cells (``signoff sim signoff/gate_channel.toml window --corner C --samples 0`` at commit
+c652677), the rows read:
+
+=================== ======== ======== ========
+row                 tt       ss_hot   ff_cold
+=================== ======== ======== ========
+window_min_ns       1.527    1.738    1.443
+window at 4 uA, ns  10.6     9.7      10.9
+swing_v             6.570    5.934    7.013
+charge_gap_ns       0.583    0.233    0.807
+charge_tail_ns      0.187    0.449    0.076
+start_trip_ns       0.680    0.922    0.524
+stress_margin_v     1.582    2.026    1.183
+=================== ======== ======== ========
+
+DN was widened from 5.0 to 5.25 um for this, because the wiring of cd lengthens the charge pulse
+(charge_tail 0.279 ns and start_trip 0.774 ns at tt with 5.0 um). At ss_hot start_trip comes
+after the end of the bench's transient, so the row reads 1000 ns. The 0.922 ns above is from a
+scratch copy of the deck with a transient 4 ns longer. The window at 4 uA is read from the
+waveforms: the wiring of t, w and win lengthens it by 3.2 to 3.4 ns, past the next clock edge, so
+the window_long row reads 1000 ns and the next window is cut short. At ss, -40 C the charge pulse
+dies in B1 and B2 for every DN from 4.0 to 6.0 um, because of the wiring of p and pb, and
+charge_gap_cold cannot be measured there. Of the widths tried, only 3.5 um passes it, and there
+charge_tail and start_trip fail at every corner. charge_gap at ff, 125 C with the low supplies is
+0.0003 ns.
 
 Open items
 ----------
@@ -352,4 +401,6 @@ Open items
   was sized on the shifters' schematics. cath then reaches 5.71 V at tt, 5.39 V at ss_hot and
   3.06 V at ss, -40 C, and charge_tail reads 1000 ns at ff_cold. The charge pulse must be sized
   again against the extracted ls_6v6 before the layouts of the two cells are drawn.
-- Layout of both cells, then every row on the extracted netlists.
+- On the extracted cells (Layout and area): the window at 4 uA overruns the clock period, the
+  charge pulse dies at ss, -40 C, and charge_tail and start_trip miss at ss_hot. All three come
+  from the wiring of the small nets of the one-shot and need its devices resized.
