@@ -54,7 +54,7 @@ set widths {
         on 2.0
     }
     oneshot {
-        dn 5.25
+        dn 5.0
         dp 2.0
         ea 7.0
         eb 7.0

@@ -14,7 +14,7 @@ namespace eval oneshot {
             dp  pfet 0.5  {cd clk vdd vdd}
         }
         substrate {
-            dn  nfet 1.96 {cd clk vss vss}
+            dn  nfet 1.86 {cd clk vss vss}
             eb  nfet 0.5  {e1 cd vss vss}
             ea  nfet 0.5  {p clk e1 vss}
             b1n nfet 0.5  {pb p vss vss}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {oneshot: from each rising edge of clk, chg low for the charge and win low for the window; a larger iwin current ends the window sooner} -200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=DN L=1.96 W="tcleval([cell_width oneshot dn])" nf="tcleval([cell_fingers oneshot dn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=DN L=1.86 W="tcleval([cell_width oneshot dn])" nf="tcleval([cell_fingers oneshot dn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=clk}

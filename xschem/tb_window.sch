@@ -84,6 +84,6 @@ Rphoton photon 0 50
 * The bench starts idle with the window closed: the window latch also has a metastable operating
 * point, which the solver finds at ff_cold, and from there the first cycle starts with cath high.
 .nodeset v(win)=\{vdd\}
-.tran 20p \{t_first + n_dark/f_clk + 5n\} 0 20p
+.tran 20p \{t_first + n_dark/f_clk + 8n\} 0 20p
 .include ../../benches/window_measure.spice
 .include ../../benches/stress_save.spice"}
