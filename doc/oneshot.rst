@@ -13,8 +13,8 @@ every corner.
 Both cells use only thick-oxide devices (``sky130_fd_pr__nfet_g5v0d10v5`` and
 ``__pfet_g5v0d10v5``). The one-shot is placed in D18 and the interlock in D33. Their widths are
 kept in data/widths.tcl under ``oneshot`` and ``interlock``. Both are laid out by the row
-generator (Layout and area). The figures on this page come from the schematics unless a section
-says otherwise.
+generator (Layout and area). Every figure on this page comes from the extracted cells unless a
+section says otherwise.
 
 Ports
 -----
@@ -46,7 +46,7 @@ vss       supply           ground
 Charge pulse
 ------------
 
-DN, a 1.96 um long nfet, and DP invert clk into node cd. The NAND EA, EB, EC, ED pulls node p
+DN, a 1.86 um long nfet, and DP invert clk into node cd. The NAND EA, EB, EC, ED pulls node p
 low while clk is already high and cd has not yet fallen, so p carries one low pulse per rising
 edge. B1 and B2 buffer p into pb and chg. The width of the pulse is the time that DN takes to pull
 cd below the threshold of EB, so it follows the speed of a D18 nfet. P0's on-time is the
@@ -99,7 +99,7 @@ One-shot:
 ======== ========== ====== ================================================
 device   W um       L um   function
 ======== ========== ====== ================================================
-DN       6.0        1.96   clk to cd, sets the charge pulse
+DN       5.0        1.86   clk to cd, sets the charge pulse
 DP       2.0               clk to cd, pull-up
 EA, EB   7.0, 7.0          NAND of clk and cd into p, nfets
 EC, ED   4.0, 4.0          NAND pfets
@@ -146,7 +146,7 @@ hv_stack drives cath, loaded with the SPAD model (benches/spad.spice, c_spad wit
 and c_pad. The one-shot with the window pin's source, the interlock, the two ls_3v3 (vdd) and
 the v33 and v66 rails each have their own supply source, so the bench reports each current
 apart. The deck runs at i_win = 40 uA, the shortest setting, and the row window_long reruns it at
-4 uA.
+6 uA.
 
 Four dark cycles come first. The measures (benches/window_measure.spice) read each dark cycle at
 cath's own levels: low just before the cycle and high at its peak before gn rises. The window is
@@ -187,99 +187,97 @@ zero, and each missing or broken input.
 Window pin
 ----------
 
-The window pin takes 4 to 40 uA. A larger current discharges t sooner and ends the window
+The window pin takes 6 to 40 uA. A larger current discharges t sooner and ends the window
 sooner, until the window is set by the charge and the interlock alone. At 40 uA the timer ends
 before P0 is off at every corner, so the shortest window is the charge, the charge gap and the
-fall of cath. At 4 uA, the longest setting, the window is at least 6 ns at every corner (row
-window_long). A current below 4 uA lengthens it further, but it is not a setting you should use,
-because at ss_hot a window much longer than 6.9 ns puts an end photon's flag after the next clock
-edge (design review, note after R5).
+fall of cath. At 6 uA, the longest setting, the window is at least 6 ns at every corner and
+closes within its clock cycle (row window_long). Do not set the pin below 6 uA: at 4 uA the
+window of the extracted cells runs past the next clock edge (10.6 ns at tt), so the window
+never closes in time and the next cycle starts short.
 
 ========= ======== ======== ========
 iwin      tt       ss_hot   ff_cold
 ========= ======== ======== ========
-4 uA      7.55 ns  6.93 ns  7.90 ns
-10 uA     3.43 ns  3.24 ns  3.55 ns
-40 uA     1.20 ns  1.78 ns  0.84 ns
+6 uA      7.46 ns  6.86 ns  7.66 ns
+10 uA     4.77 ns  4.44 ns  4.89 ns
+40 uA     1.53 ns  1.73 ns  1.45 ns
 ========= ======== ======== ========
 
-Windows from the runs of Results, the 10 uA column from the same command with ``--at
+Windows from ``signoff sim signoff/gate_channel.toml window --corner C --samples 0`` on the
+extracted cells at commit 272826c, the 10 uA column from the same command with ``--at
 i_win=1e-5``.
 
 Charge pulse and tail
 ---------------------
 
-At tt and ff_cold the swing has margin, so the charge can end shortly after cath reaches 95 %
-of its level. At ss_hot the rail is 5.94 V, and cath exceeds 6.0 V only through the charge that
-P0's turn-off couples into it. ls_6v6 lifts gp slowly at ss_hot (hv_stack, Swing at ss_hot), so
-most of that charge flows back through P0 before it is off, and the swing stays below 6.0 V for
-every charge pulse (5.97 V at most, for the longest pulse tried). The width of DN was therefore
-chosen for the rows that a pulse can meet: charge_tail and start_trip at every corner, within
-the resolution of a width step, and the window at every corner. The table shows the
-trade. It comes from scratch copies of the decks of the Results run with only DN's width changed.
+DN is drawn at 5.0 um and 1.86 um long, one finger, so that the one-shot stays inside its
+allocation. The wiring of the extracted cells (cd 9 fF, p 17 fF and pb 21 fF) lengthens the
+charge pulse against the schematic, and at 5.0 um with 1.96 um length charge_tail read 0.279 ns
+and start_trip 0.774 ns at tt. A width of 5.25 um fixed tt but needed a second finger, 1505 um2.
+The shorter length gives the same pulse in one finger.
 
-====== ============ ============ ============ ============ ============
-DN     swing ss_hot tail ss_hot  trip ss_hot  tail tt      trip tt
-um     V            ns           ns           ns           ns
-====== ============ ============ ============ ============ ============
-4.5    5.971        0.36         0.87         0.28         0.67
-5.0    5.953        0.30         0.81         0.25         0.64
-6.0    5.898        0.21         0.70         0.11         0.56
-6.5    5.882        0.17         0.66         0.09         0.54
-7.0    5.824        0.14         0.62         0.07         0.52
-====== ============ ============ ============ ============ ============
+The charge pulse still does not follow the corner as the stack does. It is set by a D18 nfet and
+D18 gates on 1.62 V, and at ss_hot it ends about 0.1 ns too late for charge_tail and start_trip
+while tt holds both. At ss and -40 C the one-shot fails outright: p falls for about 0.5 ns, but
+B1's pfet, with about 0.5 V of drive there, lifts pb only to 0.9 V before p rises again, so chg
+never falls, win never falls and no window opens (tt at -40 C still passes, with a swing of
+3.36 V). A wider B1 pfet (25 and 30 um, scratch runs at commit 272826c) loads p further and
+makes it worse, so that tt at -40 C fails too. The pulse generator must be redesigned, for
+example with the pulse timed in D33, where a gate is about 2.5 times faster.
 
-DN is drawn at 6.0 um. At 6.5 um every row would hold but window_swing at ss_hot, yet at ss,
--40 C the swing would fall to 4.89 V, because the charge pulse there is already the shortest
-that the new ls_6v6 passes whole.
+At ss_hot the rail is 5.94 V, and cath exceeds 6.0 V only through the charge that P0's turn-off
+couples into it after cath has settled. That takes P0 on well past 95 %, which charge_tail and
+start_trip forbid. Three attempts on the window bench at ss_hot, each a scratch copy of the
+decks of commit 9bbd8be with only the widths changed, show it:
 
-The charge pulse at the D18 input is 0.52 ns at ff_cold, 0.84 ns at tt and 1.31 ns at ss_hot.
-P0's on-time (gp low, midpoint to midpoint) is 0.04, 0.01 and -0.00 ns longer, the offset of the
-two shifters in this bench (Level shifters gives the offset of ls_6v6's own bench). Note that 0.52 ns lies below the
-0.6 ns at which the ls6_pulse sweep starts. The pulse reaches gp in every run, with the offset
-above.
+=============================== ======== ======== ======== ========
+attempt                         swing V  tail ns  trip ns  window ns
+=============================== ======== ======== ======== ========
+DN 2.0 um (longest charge)      5.993    1.05     1000     2.66
+P0 and P1 36 um, DN 5.0 um      5.937    0.39     0.86     1.83
+P0 and P1 55 um, DN 7.0 um      5.868    0.41     0.79     1.62
+=============================== ======== ======== ======== ========
+
+Wider pull-up devices load gp, so ls_6v6 turns P0 off later and the tail grows, and at 55 um
+charge_gap falls below zero at ff, 125 C with the high supplies. In the first row the start
+trip comes after the end of the transient.
 
 Results
 -------
 
-The figures come from ``signoff sim signoff/gate_channel.toml window --corner C --schematic
---samples 0`` for C in tt, ss_hot and ff_cold, on the schematics at commit fd1871a (after the merge
-of ls6-successor). Each run also covers the rows at -40 C, at 125 C with the low supplies, at the
-high supplies and at 4 uA, so ss at -40 C is ss_hot's -40 C run and ff at 125 C with the low
-supplies is ff_cold's. Low and high name the supplies of a crossing.
+The figures come from ``signoff sim signoff/gate_channel.toml window --corner C --samples 0``
+for C in tt, ss_hot and ff_cold on the extracted cells at commit 272826c. Each run also covers
+the rows at -40 C, at 125 C with the low supplies, at the high supplies and at 6 uA, so ss at
+-40 C is ss_hot's -40 C run and ff at 125 C with the low supplies is ff_cold's.
 
 =================== ====== ====== ====== ====== ====== ====== ======
 condition           window swing  gap    tail   rise   trip   stress
                     ns     V      ns     ns     ns     ns     V
 =================== ====== ====== ====== ====== ====== ====== ======
-tt                  1.20   6.486  0.36   0.11   0.38   0.56   1.61
-ss_hot              1.78   5.898  0.49   0.21   0.55   0.700  2.05
-ff_cold             0.84   7.020  0.25   0.05   0.27   0.48   0.82
-ss, -40 C           1.51   5.588  0.73   0.10   0.36   0.44   1.69
-ff, 125 C, low      1.55   5.927  0.40   0.20   0.48   0.71   2.06
-ss, -40 C, high     1.19   6.584  0.61   0.03   0.27   0.42   0.85
-ff, 125 C, high     1.17   7.174  0.29   0.08   0.39   0.65   1.35
+tt                  1.53   6.553  0.60   0.17   0.41   0.67   1.58
+ss_hot              1.73   5.916  0.30   0.37   0.58   0.84   2.03
+ff_cold             1.45   7.075  0.80   0.08   0.29   0.53   1.18
+ss, -40 C           none   none   none   none   none   none   none
+ff, 125 C, low      1.47   5.935  0.007  0.49
+ss, -40 C, high     none   none   none   none   none   none   none
+ff, 125 C, high     1.27   7.253  0.20   0.24
 limit               2.0    6.0    0      0.25          0.7    0
 =================== ====== ====== ====== ====== ====== ====== ======
 
 Window is window_min_ns at 40 uA, gap charge_gap_ns, tail charge_tail_ns, rise rise_95_ns and
-trip start_trip_ns. Every row is met at tt and ff_cold. At ss_hot window_swing misses (5.898 V)
-and start_trip misses by 0.3 ps (0.70025 ns). charge_gap is positive at every corner and
-crossing. The rows for the swing, tail and trip hold at the three corners only, so the crossings
-without a row are listed as they are: the swing is 5.59 V at ss, -40 C, where the new ls_6v6
-shortens P0's on-time by 0.15 ns against the charge pulse, and the trip is 0.71 ns at ff, 125 C
-with the low supplies.
+trip start_trip_ns. Every row is met at tt and ff_cold. At ss_hot window_swing, charge_tail and
+start_trip miss. At ss, -40 C, with either set of supplies, no window opens (Charge pulse and
+tail), so the measures stop with an error and the rows at -40 C have no value at ss_hot.
+charge_gap is 0.007 ns at ff, 125 C with the low supplies, met without margin. The crossings
+without a row of their own are listed as they are.
 
-The window row with 30 mismatch samples at tt (``signoff sim signoff/gate_channel.toml window
---corner tt --schematic --samples 30``) gives a window of 1.15 to 1.23 ns (least margin at sample 11), and stress_window 1.60 to 1.61 V. The least stress margin of the bench,
-0.82 V at ff_cold (0.85 V at ss, -40 C with the high supplies), is LS in the interlock, whose
-gate sees 4.68 V to its drain while y is pulled below ground at the start of the charge. No
-device of the one-shot comes near its ratings.
+The window row with 30 mismatch samples at tt is met in the sign-off run (Run times). No device
+of the one-shot comes near its ratings. The least stress margin of the bench, 1.18 V at
+ff_cold, is ls_6v6's sh.
 
 The fault iwin_mirror_shorted (tests/faults/iwin_mirror_shorted.patch) ties the gate of MO to
-vss. The timing node then never discharges, the window never closes, and window_corners reads
-1000 ns at tt on the schematic. The fault can only count once the window row passes on the clean
-design in sign-off, which needs both layouts (signoff/pending).
+vss in the schematic and in the layout's device table. The timing node then never discharges,
+the window never closes, and window_corners reads 1000 ns at tt, so the fault is caught.
 
 Start photon
 ------------
@@ -295,28 +293,28 @@ waveforms of the same runs, at gp's rising midpoint in the photon cycle.
 corner    rise   tail   stall  estimate measured error
           ns     ns     V      ns       ns       ns
 ========= ====== ====== ====== ======== ======== ========
-tt        0.38   0.11   2.78   0.51     0.56     -0.05
-ss_hot    0.55   0.21   2.03   0.67     0.70     -0.03
-ff_cold   0.27   0.05   3.87   0.43     0.48     -0.05
+tt        0.41   0.17   2.62   0.58     0.67     -0.09
+ss_hot    0.58   0.37   1.93   0.85     0.84     +0.01
+ff_cold   0.29   0.08   3.75   0.48     0.53     -0.05
 ========= ====== ====== ====== ======== ======== ========
 
-The estimate runs 0.03 to 0.05 ns short, because P0 does not stop at gp's midpoint but still
-feeds cath while gp finishes its slow rise. At ss_hot the trip sits on its 0.7 ns limit. The
-rise alone there is 0.55 ns, so margin needs a faster pull-up, and wider pull-up devices need
-more gate charge than ls_6v6 may take (hv_stack, Pull-up width and the start photon).
+The runs are those of Results. At ss_hot the stall at gp's midpoint is already below 2.0 V, so
+the last term is taken as zero. Elsewhere the estimate runs 0.05 to 0.09 ns short, because P0
+does not stop at gp's midpoint but still feeds cath while gp finishes its slow rise. At ss_hot
+the trip misses by 0.14 ns, nearly all of it the charge tail.
 
 Supply currents
 ---------------
 
-Means over the three dark cycles after the first, at the shortest setting, same runs.
+Means over the three dark cycles after the first, at the shortest setting, runs of Results.
 
 ========= ======== ========= ======== ======== ========
 corner    one-shot interlock ls_3v3   v33      v66
           vdd, uA  v33, uA   vdd, uA  uA       uA
 ========= ======== ========= ======== ======== ========
-tt        84.0     21.0      13.6     105.9    139.6
-ss_hot    79.4     19.0      12.2     91.1     126.7
-ff_cold   88.5     23.1      15.0     127.3    152.6
+tt        102.2    31.5      18.1     192.5    160.9
+ss_hot    95.8     28.0      16.3     170.4    145.8
+ff_cold   108.7    34.0      20.0     220.5    175.4
 ========= ======== ========= ======== ======== ========
 
 The one-shot's own current is its figure less the 40 uA of the window pin. The interlock takes
@@ -342,13 +340,13 @@ beside each other, then the NAND and the output inverter.
 ========= ======= ================= ======= ==========
 cell      devices outline, um       um2     allocation
 ========= ======= ================= ======= ==========
-oneshot   21      87.42 x 17.22     1505    1500 um2
+oneshot   21      85.07 x 17.22     1465    1500 um2
 interlock 17      80.05 x 20.17     1633    none
 ========= ======= ================= ======= ==========
 
-Areas from ``signoff run signoff/gate_channel.toml --only drc,lvs,pex`` at commit c652677, where
-both cells pass DRC and LVS. With DN at 5.25 um the one-shot exceeds its allocation by 5 um2,
-because DN then needs two fingers of its 1.96 um length. The interlock takes more than the
+Areas from ``make views`` at commit 272826c. Both cells pass DRC and LVS in ``signoff run
+signoff/gate_channel.toml --only drc,lvs,pex`` at commit c652677, with DN then at 5.25 um in two
+fingers (1505 um2). The interlock takes more than the
 1100 um2 scaled from ls_3v3, for LA's ring and the deep n-well.
 
 Note that the guard ring check cannot judge the interlock, because it requires a v66 port, which
@@ -356,51 +354,23 @@ the interlock does not have. The check was run once on a copy of the GDS with a 
 on gp, and it found both the deep n-well and LA's n-well inside closed p+ rings on vss.
 
 The wiring adds 5 to 21 fF to every inner net of both cells (t 9 fF, cd 9 fF, w and win 14 fF,
-p 17 fF and pb 21 fF in the one-shot, c1 7 fF and c2 13 fF in the interlock). On the extracted
-cells (``signoff sim signoff/gate_channel.toml window --corner C --samples 0`` at commit
-c652677), the rows read:
-
-=================== ======== ======== ========
-row                 tt       ss_hot   ff_cold
-=================== ======== ======== ========
-window_min_ns       1.527    1.738    1.443
-window at 4 uA, ns  10.6     9.7      10.9
-swing_v             6.570    5.934    7.013
-charge_gap_ns       0.583    0.233    0.807
-charge_tail_ns      0.187    0.449    0.076
-start_trip_ns       0.680    0.922    0.524
-stress_margin_v     1.582    2.026    1.183
-=================== ======== ======== ========
-
-DN was widened from 5.0 to 5.25 um for this, because the wiring of cd lengthens the charge pulse
-(charge_tail 0.279 ns and start_trip 0.774 ns at tt with 5.0 um). At ss_hot start_trip comes
-after the end of the bench's transient, so the row reads 1000 ns. The 0.922 ns above is from a
-scratch copy of the deck with a transient 4 ns longer. The window at 4 uA is read from the
-waveforms: the wiring of t, w and win lengthens it by 3.2 to 3.4 ns, past the next clock edge, so
-the window_long row reads 1000 ns and the next window is cut short. At ss, -40 C the charge pulse
-dies in B1 and B2 for every DN from 4.0 to 6.0 um, because of the wiring of p and pb, and
-charge_gap_cold cannot be measured there. Of the widths tried, only 3.5 um passes it, and there
-charge_tail and start_trip fail at every corner. charge_gap at ff, 125 C with the low supplies is
-0.0003 ns.
+p 17 fF and pb 21 fF in the one-shot, c1 7 fF and c2 13 fF in the interlock). It lengthens the
+window at a low iwin current by about 3 ns and the charge pulse by about 10 %, which is why the
+pin's range starts at 6 uA and DN is 1.86 um long (Charge pulse and tail). With DN at 1.86 um
+the one-shot measures 85.07 x 17.22 um, 1465 um2 (``make views`` at commit 272826c), and the
+row oneshot_area holds it to 1500 um2.
 
 Open items
 ----------
 
-- window_swing at ss_hot (5.898 V): with the present ls_6v6 no charge pulse lifts cath above
-  6.0 V at ss_hot. The fix is a faster rising edge of gp.
-- start_trip at ss_hot (0.70025 ns): on its limit. Margin needs a wider pull-up, which ls_6v6
-  cannot drive within its 30 uA row, or a detector on pm in the sense path.
-- Crossings without a row: the swing is 5.59 V at ss, -40 C and 5.93 V at ff, 125 C with the
-  low supplies, and start_trip is 0.71 ns at ff, 125 C with the low supplies.
-- The charge pulse does not follow the corner as the stack does: a D18 delay grows about 1.5
-  times from tt to ss_hot, where the on-time would have to grow 1.7 times, and the new ls_6v6
-  shortens the on-time by 0.15 ns at ss, -40 C.
-- The shortest charge pulse (0.52 ns at ff_cold) lies below the ls6_pulse sweep.
-- With the extracted ls_3v3, ls_6v6 and hv_stack around the two schematics (the schematic items
-  of the CI run of commit 8f5926a), P0's on-time is shorter than in the runs above, because DN
-  was sized on the shifters' schematics. cath then reaches 5.71 V at tt, 5.39 V at ss_hot and
-  3.06 V at ss, -40 C, and charge_tail reads 1000 ns at ff_cold. The charge pulse must be sized
-  again against the extracted ls_6v6 before the layouts of the two cells are drawn.
-- On the extracted cells (Layout and area): the window at 4 uA overruns the clock period, the
-  charge pulse dies at ss, -40 C, and charge_tail and start_trip miss at ss_hot. All three come
-  from the wiring of the small nets of the one-shot and need its devices resized.
+- At ss and -40 C no window opens, with low or high supplies, because the charge pulse dies in
+  B1 (Charge pulse and tail). The rows at -40 C have no value at ss_hot. The pulse generator
+  must be redesigned.
+- charge_tail (0.37 ns) and start_trip (0.84 ns) miss at ss_hot, because the D18 pulse does not
+  follow the corner as the stack's charge does.
+- window_swing at ss_hot (5.916 V): the rail is 5.94 V there, and the three attempts of Charge
+  pulse and tail show no charge pulse or pull-up width that reaches 6.0 V within charge_tail and
+  start_trip.
+- charge_gap at ff, 125 C with the low supplies is 0.007 ns, met without margin.
+- The interlock takes charge from gp (v66) outside the plan's v66 budget, and 1633 um2 that the
+  area budget does not allocate. The guard ring check cannot judge it (Layout and area).
