@@ -152,6 +152,13 @@ C5   The stack's post script has device tables medium   Device tables and post s
                                                                                                   crossing rows hold kick_error_pct at -9.4
                                                                                                   and +5.5 % (signoff sim at commit
                                                                                                   5f4785f).
+C6   The path to P0 (two shifters) and the     high     The one-shot cancels the skew; window and An interlock in D33 releases gn only
+     path to N0 (one) differ by 1.4 to 2.4 ns           charge_gap rows at every corner.          after gp has risen. window_corners 1.53,
+     over the corners, so a window just wide                                                      1.73 and 1.45 ns at tt, ss_hot and
+     enough at ss_hot is 3.2 ns at ff_cold.                                                       ff_cold on the extracted cells (signoff
+                                                                                                  sim at commit 272826c). At ss, -40 C no
+                                                                                                  window opens, listed in signoff/pending
+                                                                                                  (One-shot and interlock, Open items).
 C7   Benches used an ideal v66 while the       high     ls_6v6 without contention; the chain and  The chain draws 146 to 179 uA on a stiff
      channel drew 226 to 303 uA from it. On a           ls_6v6 benches run a second time on one   rail (was 226 to 303). On the rail model:
      rail that drops 0.3 V at 0.7 mA for nine           channel's share of the rail (3.87 kohm, 8 swing 6.08, 5.47 and 6.69 V, least slew
@@ -207,6 +214,17 @@ covers it.
 ==== ========================================= ======== ========================================= =========================================
 id   failing case                              severity fix                                       covered by
 ==== ========================================= ======== ========================================= =========================================
+D1   With fixed pulse spacing set for ss_hot   high     The one-shot times its edges from the     charge_gap 0.60, 0.30 and 0.80 ns at tt,
+     the shortest window is about 1.4 ns                real ones; charge_gap at every corner and ss_hot and ff_cold, 0.007 ns at ff, 125
+     there, 2.1 ns at tt and 2.6 ns at                  crossing.                                 C, low supplies, and rows at -40 C, 125 C
+     ff_cold, against 2.0 ns.                                                                     low and the high supplies (signoff sim at
+                                                                                                  commit 272826c). charge_gap_cold at ss
+                                                                                                  has no value (no window opens), listed.
+D2   A photon 100 ps after cath rises through  high     The charge ends within about 0.2 ns of    charge_tail 0.17, 0.37 and 0.08 ns at tt,
+     half swing meets P0 still on, which holds          full at every corner; the photon bench    ss_hot and ff_cold against 0.25 ns; the
+     the avalanche until the charge ends.               measures the wait.                        ss_hot miss is listed (signoff sim at
+                                                                                                  commit 272826c). Step 5:
+                                                                                                  photon.av_delay_ns.
 D4   The crossing list had no ss at -40 C      high     Both high-supply crossings are on the     Rows at temp -40 and 125 C with vdd
      with high supplies, where stress_powerup           list, and every bench that prints         1.98, v33 3.63 and v66 7.26 V (each
      already failed (C4). N1 and any sense              stress_margin_v keeps a row at each.      supply the deck uses):
@@ -245,6 +263,13 @@ M1   ls_6v6 swallowed short charge pulses (1.0 high     ls_6v6's successor passe
                                                                                                   ns) (signoff run of commit 5976565).
                                                                                                   tests/pair_measure.test covers the
                                                                                                   measure.
+M2   A photon 100 ps after cath rises through  high     charge_tail row; the sense path budgeted  start_trip 0.67, 0.84 and 0.53 ns at tt,
+     half swing reaches a 2.2 V trip 1.15,              0.8 ns from the trip; the pull-up widened ss_hot and ff_cold beside a hand estimate
+     1.66 and 0.90 ns after it arrives with             where the start photon needs it.          within 0.09 ns (One-shot and interlock,
+     the shortest charge that the first                                                           Start photon). Wider pull-up devices made
+     shifters pass; 0.82 ns at ss_hot with an                                                     it worse (0.86 ns at 36 um), so P0 and P1
+     ideal gp edge and 27 um pull-up devices.                                                     stay at 27 um. Step 5: the photon bench's
+                                                                                                  start photon.
 ==== ========================================= ======== ========================================= =========================================
 
 Review of the plan changes after the measurements
@@ -256,6 +281,23 @@ here with the row or run that covers it.
 ==== ========================================= ======== ========================================= =========================================
 id   failing case                              severity fix                                       covered by
 ==== ========================================= ======== ========================================= =========================================
+R1   charge_tail at 0.35 ns let the start      high     Own row start_trip (photon to 2.0 V) at   Rows start_trip and charge_tail on the
+     photon wait 0.89 ns at ss_hot; nothing             most 0.7 ns; charge_tail at most 0.25 ns. window bench, both missed at ss_hot (0.84
+     limited its trip time, and a 2.2 V trip                                                      and 0.37 ns) and listed in
+     sat on the ss_hot stall.                                                                     signoff/pending; met at tt and ff_cold
+                                                                                                  (signoff sim at commit 272826c).
+                                                                                                  tests/window_measure.test covers both
+                                                                                                  measures.
+R3   A photon in one of the window bench's     high     window_min_ns and swing_v from the dark   The window bench measures four dark
+     four cycles makes window_min_ns read W/2           cycles only; missed from a separate       cycles and puts the start photon in a
+     + 0.19 ns and swing_v about 1 V.                   photon cycle.                             fifth (benches/window_measure.spice);
+                                                                                                  window_missed comes with the sense path
+                                                                                                  (step 5).
+R4   An interlock in the D18 one-shot adds a   medium   An interlock acts on N0's gate in D33     The interlock cell sits between the
+     D66 to D18 return and ls_3v3's delay to            after ls_3v3.                             window path's ls_3v3 and gn (One-shot and
+     every window.                                                                                interlock, Interlock); window_corners at
+                                                                                                  most 1.73 ns on the extracted cells
+                                                                                                  (signoff sim at commit 272826c).
 R5   ls6_pulse tested only 0.6, 1.0 and 1.5    medium   The pulse is swept in 0.1 ns steps from   ls6_pulse over 15 widths;
      ns, so a successor could pass it and               0.6 to 2.0 ns, and the rising minus       ls6_delay_spread -0.026 to +0.022 ns
      still jump where P0's on-time needs 1.67           falling delay is bounded.                 (limit 0.5 ns) and ls6_delay_spread_rail
