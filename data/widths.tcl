@@ -104,4 +104,32 @@ set widths {
         pl 0.42
         nc 2.0
     }
+    sense {
+        nc 1.0
+        pu 0.42
+        dn 0.42
+        dp 2.0
+        hn 0.42
+        hp 1.0
+        wn 0.42
+        wp 1.0
+        ra 1.0
+        sa 1.0
+        kn 0.42
+        kp 0.42
+        an 0.42
+        ap 1.0
+        s1 2.0
+        s2 2.0
+        fn 0.42
+        fp 0.42
+        qn 1.0
+        qp 0.42
+        r1 2.0
+        r2 2.0
+        cn 0.42
+        cp 1.0
+        on 1.0
+        op 2.0
+    }
 }

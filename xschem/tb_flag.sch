@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {flag bench: the whole channel from a bench clock and the window current into the SPAD model; photons at the start, middle and end of three windows, each followed by a dark cycle} -400 -400 0 0 0.3 0.3 {}
+C {gate_channel.sym} 0 0 0 0 {name=xch}
+C {lab_pin.sym} -80 -120 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} -80 -80 0 0 {name=l2 lab=iwin}
+C {lab_pin.sym} -80 0 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} -80 40 0 0 {name=l4 lab=v33}
+C {lab_pin.sym} -80 80 0 0 {name=l5 lab=v66}
+C {lab_pin.sym} -80 120 0 0 {name=l6 lab=0}
+C {lab_pin.sym} 80 -120 0 1 {name=l7 lab=cath}
+C {lab_pin.sym} 80 -80 0 1 {name=l8 lab=flag}
+C {capa.sym} 300 0 0 0 {name=Cpad m=1 value="\{c_pad\}"}
+C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=cath}
+C {lab_pin.sym} 300 30 0 0 {name=l10 lab=0}
+C {capa.sym} 400 0 0 0 {name=Cflag m=1 value="\{c_flag\}"}
+C {lab_pin.sym} 400 -30 0 0 {name=l11 lab=flag}
+C {lab_pin.sym} 400 30 0 0 {name=l12 lab=0}
+C {vsource.sym} -400 300 0 0 {name=Vvdd value="\{vdd\}"}
+C {lab_pin.sym} -400 270 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} -400 330 0 0 {name=l14 lab=0}
+C {vsource.sym} -300 300 0 0 {name=Vv33 value="\{v33\}"}
+C {lab_pin.sym} -300 270 0 0 {name=l15 lab=v33}
+C {lab_pin.sym} -300 330 0 0 {name=l16 lab=0}
+C {vsource.sym} -200 300 0 0 {name=Vv66 value="\{v66\}"}
+C {lab_pin.sym} -200 270 0 0 {name=l17 lab=v66}
+C {lab_pin.sym} -200 330 0 0 {name=l18 lab=0}
+C {vsource.sym} -400 500 0 0 {name=Vclk value="pulse(0 \{vdd\} \{t_first\} \{t_edge\} \{t_edge\} \{0.5/f_clk - t_edge\} \{1/f_clk\})"}
+C {lab_pin.sym} -400 470 0 0 {name=l19 lab=clk}
+C {lab_pin.sym} -400 530 0 0 {name=l20 lab=0}
+C {isource.sym} -300 500 0 0 {name=Iwin value="\{i_win\}"}
+C {lab_pin.sym} -300 470 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} -300 530 0 0 {name=l22 lab=iwin}
+C {code_shown.sym} -400 -350 0 0 {name=stimulus only_toplevel=true value="* The clock has 0.1 ns edges; i_win is the window pin's current, its shortest setting unless set.
+* A dark run of three cycles finds the photon times in the last of them; the second run then places
+* photons in cycles 3, 5 and 7 at those offsets from the clock edge, and leaves 4, 6 and 8 dark.
+.param t_first=1n t_edge=0.1n i_win=40u v_bo=1.0
+.param vt_n0=\{v33 < 3.1 ? 0.772 : v33 > 3.5 ? 0.866 : 0.837\}
+.param t_start=0 t_mid=0 t_end=0
+.include ../../benches/spad.spice
+Xspad cath 0 photon spad c_spad=\{c_spad\} v_bo=\{v_bo\}
+Vphoton photon 0 pwl(0 0
++ \{t_first + 3/f_clk + t_start\} 0 \{t_first + 3/f_clk + t_start + 1p\} 1 \{t_first + 3/f_clk + t_start + 50p\} 1 \{t_first + 3/f_clk + t_start + 51p\} 0
++ \{t_first + 5/f_clk + t_mid\} 0 \{t_first + 5/f_clk + t_mid + 1p\} 1 \{t_first + 5/f_clk + t_mid + 50p\} 1 \{t_first + 5/f_clk + t_mid + 51p\} 0
++ \{t_first + 7/f_clk + t_end\} 0 \{t_first + 7/f_clk + t_end + 1p\} 1 \{t_first + 7/f_clk + t_end + 50p\} 1 \{t_first + 7/f_clk + t_end + 51p\} 0)
+.nodeset v(xch.win)=\{vdd\}
+.include ../../benches/flag_measure.spice"}
