@@ -47,6 +47,9 @@ build/layout/.done: $(wildcard layout/*.tcl) $(WIDTHS)
 
 $(LAYOUTS): build/layout/.done
 
+# The top netlist holds every cell below it
+build/netlist/gate_channel.spice: $(filter-out xschem/tb_% xschem/gate_channel.sch,$(wildcard xschem/*.sch xschem/*.sym))
+
 # Device tables rebuilt for comparison with data/devices
 build/devices/tt.tsv: sizer/vinstack sizer/devices.tcl sizer/corners.tcl sizer/runner.tcl
 	@echo "devices: rebuilding the tables"

@@ -50,7 +50,8 @@ tran 20p $&stop2 0 20p
 let av_delay_ns = -1e9
 let missed = 0
 let dark_flags = 0
-let names = 0
+let quench_margin_ns = 1000
+let hold_margin_ns = 1000
 foreach cycle 3 5 7
   let t_cycle = first + $cycle * period
   let t_next = t_cycle + period
@@ -72,7 +73,7 @@ foreach cycle 3 5 7
     let failures = failures + 1
   end
   meas tran t_flag when v(flag)=half_vdd rise=1 from=t_photon to=t_next
-  meas tran t_lo when v(xch.xse.lo)=half_vdd rise=1 from=t_photon to=t_next
+  meas tran t_lo when v(xch.xse.dt)=half_vdd rise=1 from=t_photon to=t_next
   let t_hold = t_next - 10p
   meas tran held find v(flag) at=t_hold
   let delay = 1000
@@ -88,6 +89,16 @@ foreach cycle 3 5 7
   let lo_ns = 1000
   if t_lo > t_photon
     let lo_ns = (t_lo - t_photon) * 1e9
+  end
+  let t_aq = -1
+  let t_fb = -1
+  meas tran t_fb when v(xch.xse.fb)=1.5 fall=1 from=t_photon to=t_next
+  meas tran t_aq when v(xch.xse.aq)=1.5 fall=1 from=t_photon to=t_next
+  if t_fb > t_photon & t_aq > t_photon
+    let hold = (t_aq - t_fb) * 1e9
+    if hold < hold_margin_ns
+      let hold_margin_ns = hold
+    end
   end
   echo "photon cycle $cycle: av_delay_ns = $&delay detector_ns = $&lo_ns"
   if delay > av_delay_ns
@@ -105,6 +116,18 @@ foreach cycle 1 2 4 6 8
   let t_next = t_cycle + period - 10p
   let peak = 0
   meas tran peak max v(flag) from=t_from to=t_next
+
+  * the gate must close before the quench trips the detector
+  let t_aq = -1
+  let t_dt = -1
+  meas tran t_aq when v(xch.xse.aq)=1.5 fall=1 from=t_from to=t_next
+  meas tran t_dt when v(xch.xse.dt)=1.5 rise=1 from=t_aq to=t_next
+  if t_aq > t_from & t_dt > t_aq
+    let quench_margin = (t_dt - t_aq) * 1e9
+    if quench_margin < quench_margin_ns
+      let quench_margin_ns = quench_margin
+    end
+  end
   if peak > half_vdd
     let dark_flags = dark_flags + 1
     echo "Note: flag measures: flag in dark cycle $cycle"
@@ -116,5 +139,7 @@ else
   print av_delay_ns
   print missed
   print dark_flags
+  print quench_margin_ns
+  print hold_margin_ns
 end
 .endc

@@ -105,31 +105,34 @@ set widths {
         nc 2.0
     }
     sense {
-        nc 1.0
+        nc 4.0
         pu 0.42
         dn 0.42
-        dp 2.0
-        hn 0.42
-        hp 1.0
+        dp 4.0
+        hn 1.0
+        hp 0.42
         wn 0.42
         wp 1.0
-        ra 1.0
+        ra 2.0
         sa 1.0
+        sw 1.0
         kn 0.42
         kp 0.42
-        an 0.42
+        an 1.0
         ap 1.0
-        s1 2.0
-        s2 2.0
+        s1 5.0
+        s2 5.0
         fn 0.42
         fp 0.42
         qn 1.0
-        qp 0.42
+        qp 2.0
+        rs 4.0
+        ru 0.42
         r1 2.0
         r2 2.0
         cn 0.42
-        cp 1.0
-        on 1.0
-        op 2.0
+        cp 0.42
+        on 2.0
+        op 10.0
     }
 }
