@@ -21,7 +21,7 @@ let cath_hi = -1e30
 let t_half = -1
 let t_gn = -1
 meas tran cath_lo find v(cath) at=t_cycle
-meas tran t_gn when v(xch.gn)=$&m_vt rise=1 from=t_cycle to=t_end
+meas tran t_gn when v(gn)=$&m_vt rise=1 from=t_cycle to=t_end
 meas tran cath_hi max v(cath) from=t_cycle to=t_gn
 meas tran t_half when v(cath)=$&m_v66/2 rise=1 from=t_cycle to=t_end
 let cath_mid = (cath_lo + cath_hi) / 2
@@ -73,7 +73,7 @@ foreach cycle 3 5 7
     let failures = failures + 1
   end
   meas tran t_flag when v(flag)=half_vdd rise=1 from=t_photon to=t_next
-  meas tran t_lo when v(xch.xse.dt)=half_vdd rise=1 from=t_photon to=t_next
+  meas tran t_lo when v(xse.dx)=half_vdd rise=1 from=t_photon to=t_next
   let t_hold = t_next - 10p
   meas tran held find v(flag) at=t_hold
   let delay = 1000
@@ -92,8 +92,8 @@ foreach cycle 3 5 7
   end
   let t_aq = -1
   let t_fb = -1
-  meas tran t_fb when v(xch.xse.fb)=1.5 fall=1 from=t_photon to=t_next
-  meas tran t_aq when v(xch.xse.aq)=1.5 fall=1 from=t_photon to=t_next
+  meas tran t_fb when v(xse.fb)=1.5 fall=1 from=t_photon to=t_next
+  meas tran t_aq when v(xse.aq)=1.5 fall=1 from=t_photon to=t_next
   if t_fb > t_photon & t_aq > t_photon
     let hold = (t_aq - t_fb) * 1e9
     if hold < hold_margin_ns
@@ -120,8 +120,8 @@ foreach cycle 1 2 4 6 8
   * the gate must close before the quench trips the detector
   let t_aq = -1
   let t_dt = -1
-  meas tran t_aq when v(xch.xse.aq)=1.5 fall=1 from=t_from to=t_next
-  meas tran t_dt when v(xch.xse.dt)=1.5 rise=1 from=t_aq to=t_next
+  meas tran t_aq when v(xse.aq)=1.5 fall=1 from=t_from to=t_next
+  meas tran t_dt when v(xse.dx)=1.5 rise=1 from=t_aq to=t_next
   if t_aq > t_from & t_dt > t_aq
     let quench_margin = (t_dt - t_aq) * 1e9
     if quench_margin < quench_margin_ns

@@ -108,8 +108,10 @@ set widths {
         nc 4.0
         pu 0.42
         dn 0.42
-        dp 4.0
-        hn 1.0
+        dp 2.0
+        en 1.26
+        ep 6.0
+        hn 0.42
         hp 0.42
         wn 0.42
         wp 1.0
@@ -125,7 +127,7 @@ set widths {
         fn 0.42
         fp 0.42
         qn 1.0
-        qp 2.0
+        qp 3.0
         rs 4.0
         ru 0.42
         r1 2.0
@@ -133,6 +135,6 @@ set widths {
         cn 0.42
         cp 0.42
         on 2.0
-        op 10.0
+        ou 6.0
     }
 }
