@@ -5,9 +5,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 WIDTHS := data/widths.tcl layout/fingers.tcl
 
-CELLS := hv_stack ls_3v3 ls_6v6 clamp
+CELLS := hv_stack ls_3v3 ls_6v6 clamp sense
 # Cells drawn as schematics only, until their layout generators exist
-SCHEMATICS := oneshot interlock sense gate_channel
+SCHEMATICS := oneshot interlock gate_channel
 BENCHES := stack ls_3v3 ls_6v6 chain clamp powerup window flag
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)

@@ -105,10 +105,8 @@ set widths {
         nc 2.0
     }
     sense {
-        nc 4.0
+        nc 2.0
         pu 0.42
-        dn 0.42
-        dp 2.0
         en 1.26
         ep 6.0
         hn 0.42
@@ -119,7 +117,6 @@ set widths {
         sa 1.0
         sw 1.0
         kn 0.42
-        kp 0.42
         an 1.0
         ap 1.0
         s1 5.0

@@ -5,6 +5,7 @@ source [file join $here hv_stack.tcl]
 source [file join $here ls_3v3.tcl]
 source [file join $here ls_6v6.tcl]
 source [file join $here clamp.tcl]
+source [file join $here sense.tcl]
 source [file join $here .. data widths.tcl]
 
 # Draw hv_stack from the widths file
@@ -46,4 +47,13 @@ clamp::draw $widths
 select top cell
 puts "layout: clamp box [box values]"
 writeall force clamp
+# Draw sense
+puts "layout: sense"
+load sense -silent
+units microns
+snap internal
+sense::draw $widths
+select top cell
+puts "layout: sense box [box values]"
+writeall force sense
 quit -noprompt

@@ -49,7 +49,8 @@ C {lab_pin.sym} 1120 340 0 0 {name=l35 lab=gn}
 C {lab_pin.sym} 1120 380 0 0 {name=l36 lab=clk}
 C {lab_pin.sym} 1120 420 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1120 460 0 0 {name=l38 lab=v33}
-C {lab_pin.sym} 1120 500 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1120 500 0 0 {name=l39 lab=v66}
+C {lab_pin.sym} 1120 540 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 1280 300 0 1 {name=l40 lab=flag}
 C {clamp.sym} 900 400 0 0 {name=xcl}
 C {lab_pin.sym} 980 380 0 1 {name=l41 lab=v66}

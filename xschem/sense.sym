@@ -7,10 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -130 60 -130 {}
-L 4 60 -130 60 130 {}
-L 4 60 130 -60 130 {}
-L 4 -60 130 -60 -130 {}
+L 4 -60 -170 60 -170 {}
+L 4 60 -170 60 170 {}
+L 4 60 170 -60 170 {}
+L 4 -60 170 -60 -170 {}
 B 5 -82.5 -102.5 -77.5 -97.5 {name=cath dir=in}
 L 7 -80 -100 -60 -100 {}
 T {cath} -55 -106 0 0 0.2 0.2 {}
@@ -29,8 +29,11 @@ T {vdd} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=v33 dir=inout}
 L 7 -80 60 -60 60 {}
 T {v33} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vss dir=inout}
+B 5 -82.5 97.5 -77.5 102.5 {name=v66 dir=inout}
 L 7 -80 100 -60 100 {}
-T {vss} -55 94 0 0 0.2 0.2 {}
-T {@symname} -55 -160 0 0 0.25 0.25 {}
-T {@name} 65 -160 0 0 0.25 0.25 {}
+T {v66} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vss dir=inout}
+L 7 -80 140 -60 140 {}
+T {vss} -55 134 0 0 0.2 0.2 {}
+T {@symname} -55 -200 0 0 0.25 0.25 {}
+T {@name} 65 -200 0 0 0.25 0.25 {}

@@ -50,33 +50,34 @@ C {lab_pin.sym} 1120 340 0 0 {name=l35 lab=gn}
 C {lab_pin.sym} 1120 380 0 0 {name=l36 lab=clk}
 C {lab_pin.sym} 1120 420 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1120 460 0 0 {name=l38 lab=v33}
-C {lab_pin.sym} 1120 500 0 0 {name=l39 lab=0}
-C {lab_pin.sym} 1280 300 0 1 {name=l40 lab=flag}
+C {lab_pin.sym} 1120 500 0 0 {name=l39 lab=v66}
+C {lab_pin.sym} 1120 540 0 0 {name=l40 lab=0}
+C {lab_pin.sym} 1280 300 0 1 {name=l41 lab=flag}
 C {clamp.sym} 900 400 0 0 {name=xcl}
-C {lab_pin.sym} 980 380 0 1 {name=l41 lab=v66}
-C {lab_pin.sym} 980 420 0 1 {name=l42 lab=v33}
-C {lab_pin.sym} 820 380 0 0 {name=l43 lab=0}
+C {lab_pin.sym} 980 380 0 1 {name=l42 lab=v66}
+C {lab_pin.sym} 980 420 0 1 {name=l43 lab=v33}
+C {lab_pin.sym} 820 380 0 0 {name=l44 lab=0}
 C {capa.sym} 300 0 0 0 {name=Cpad m=1 value="\{c_pad\}"}
-C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=cath}
-C {lab_pin.sym} 300 30 0 0 {name=l10 lab=0}
+C {lab_pin.sym} 300 -30 0 0 {name=l45 lab=cath}
+C {lab_pin.sym} 300 30 0 0 {name=l46 lab=0}
 C {capa.sym} 400 0 0 0 {name=Cflag m=1 value="\{c_flag\}"}
-C {lab_pin.sym} 400 -30 0 0 {name=l11 lab=flag}
-C {lab_pin.sym} 400 30 0 0 {name=l12 lab=0}
+C {lab_pin.sym} 400 -30 0 0 {name=l47 lab=flag}
+C {lab_pin.sym} 400 30 0 0 {name=l48 lab=0}
 C {vsource.sym} -400 300 0 0 {name=Vvdd value="\{vdd\}"}
-C {lab_pin.sym} -400 270 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} -400 330 0 0 {name=l14 lab=0}
+C {lab_pin.sym} -400 270 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} -400 330 0 0 {name=l50 lab=0}
 C {vsource.sym} -300 300 0 0 {name=Vv33 value="\{v33\}"}
-C {lab_pin.sym} -300 270 0 0 {name=l15 lab=v33}
-C {lab_pin.sym} -300 330 0 0 {name=l16 lab=0}
+C {lab_pin.sym} -300 270 0 0 {name=l51 lab=v33}
+C {lab_pin.sym} -300 330 0 0 {name=l52 lab=0}
 C {vsource.sym} -200 300 0 0 {name=Vv66 value="\{v66\}"}
-C {lab_pin.sym} -200 270 0 0 {name=l17 lab=v66}
-C {lab_pin.sym} -200 330 0 0 {name=l18 lab=0}
+C {lab_pin.sym} -200 270 0 0 {name=l53 lab=v66}
+C {lab_pin.sym} -200 330 0 0 {name=l54 lab=0}
 C {vsource.sym} -400 500 0 0 {name=Vclk value="pulse(0 \{vdd\} \{t_first\} \{t_edge\} \{t_edge\} \{0.5/f_clk - t_edge\} \{1/f_clk\})"}
-C {lab_pin.sym} -400 470 0 0 {name=l19 lab=clk}
-C {lab_pin.sym} -400 530 0 0 {name=l20 lab=0}
+C {lab_pin.sym} -400 470 0 0 {name=l55 lab=clk}
+C {lab_pin.sym} -400 530 0 0 {name=l56 lab=0}
 C {isource.sym} -300 500 0 0 {name=Iwin value="\{i_win\}"}
-C {lab_pin.sym} -300 470 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} -300 530 0 0 {name=l22 lab=iwin}
+C {lab_pin.sym} -300 470 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} -300 530 0 0 {name=l58 lab=iwin}
 C {code_shown.sym} -400 -350 0 0 {name=stimulus only_toplevel=true value="* The clock has 0.1 ns edges; i_win is the window pin's current, its shortest setting unless set.
 * A dark run of three cycles finds the photon times in the last of them; the second run then places
 * photons in cycles 3, 5 and 7 at those offsets from the clock edge, and leaves 4, 6 and 8 dark.
