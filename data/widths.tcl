@@ -107,28 +107,28 @@ set widths {
     sense {
         nc 2.0
         pu 0.42
-        en 1.26
-        ep 6.0
-        hn 0.42
-        hp 0.42
-        wn 0.42
-        wp 1.0
+        en 2.1
+        ep 10.0
+        hn 1.0
+        hp 2.0
+        wn 1.0
+        wp 2.0
         ra 2.0
-        sa 1.0
-        sw 1.0
+        sa 2.0
+        sw 2.0
         kn 0.42
-        an 1.0
-        ap 1.0
+        an 2.0
+        ap 2.0
         s1 5.0
         s2 5.0
         fn 0.42
         fp 0.42
         qn 1.0
         qp 3.0
-        rs 4.0
+        rs 6.0
         ru 0.42
-        r1 2.0
-        r2 2.0
+        r1 3.0
+        r2 3.0
         cn 0.42
         cp 0.42
         on 2.0

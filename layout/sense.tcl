@@ -33,17 +33,17 @@ namespace eval sense {
             nc  nfet 0.5 {cath v33 cs cs}
         }
         nwell {
-            pu  pfet 2   {cs gn v33 v33}
+            pu  pfet 0.5 {cs gn v33 v33}
             ep  pfet 0.5 {dx cs v33 v33}
-            hp  pfet 1   {hi dx v33 v33}
+            hp  pfet 0.5 {hi dx v33 v33}
             wp  pfet 0.5 {w gn v33 v33}
             rs  pfet 0.5 {fb rp v33 v33}
-            ru  pfet 1   {rp vss v33 v33}
+            ru  pfet 0.5 {rp vss v33 v33}
         }
         substrate {
             en  nfet 1   {dx cs vss vss}
             hn  nfet 0.5 {hi dx vss vss}
-            wn  nfet 1.5 {w gn vss vss}
+            wn  nfet 0.5 {w gn vss vss}
             r1  nfet 0.5 {rp clk rx vss}
             r2  nfet 0.5 {rx ck vss vss}
             cn  nfet 2   {ck clk vss vss}

@@ -9,7 +9,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=cath}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=v33}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=cs}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 0 0 0 {name=PU L=2 W="tcleval([cell_width sense pu])" nf="tcleval([cell_fingers sense pu])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 0 0 0 {name=PU L=0.5 W="tcleval([cell_width sense pu])" nf="tcleval([cell_fingers sense pu])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 1 {name=l5 sig_type=std_logic lab=v33}
 C {lab_pin.sym} 240 30 0 1 {name=l6 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=gn}
@@ -29,12 +29,12 @@ C {lab_pin.sym} 900 -30 0 1 {name=l17 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 900 30 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 0 0 0 {name=l19 sig_type=std_logic lab=dx}
 C {lab_pin.sym} 900 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 0 0 0 {name=HP L=1 W="tcleval([cell_width sense hp])" nf="tcleval([cell_fingers sense hp])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 0 0 0 {name=HP L=0.5 W="tcleval([cell_width sense hp])" nf="tcleval([cell_fingers sense hp])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l21 sig_type=std_logic lab=v33}
 C {lab_pin.sym} 1120 30 0 1 {name=l22 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 1080 0 0 0 {name=l23 sig_type=std_logic lab=dx}
 C {lab_pin.sym} 1120 0 0 1 {name=l24 sig_type=std_logic lab=v33}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 0 0 0 {name=WN L=1.5 W="tcleval([cell_width sense wn])" nf="tcleval([cell_fingers sense wn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 0 0 0 {name=WN L=0.5 W="tcleval([cell_width sense wn])" nf="tcleval([cell_fingers sense wn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1340 -30 0 1 {name=l25 sig_type=std_logic lab=w}
 C {lab_pin.sym} 1340 30 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 0 0 0 {name=l27 sig_type=std_logic lab=gn}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 460 410 0 1 {name=l81 sig_type=std_logic lab=v33}
 C {lab_pin.sym} 460 470 0 1 {name=l82 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 420 440 0 0 {name=l83 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 460 440 0 1 {name=l84 sig_type=std_logic lab=v33}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 440 0 0 {name=RU L=1 W="tcleval([cell_width sense ru])" nf="tcleval([cell_fingers sense ru])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 440 0 0 {name=RU L=0.5 W="tcleval([cell_width sense ru])" nf="tcleval([cell_fingers sense ru])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 680 410 0 1 {name=l85 sig_type=std_logic lab=v33}
 C {lab_pin.sym} 680 470 0 1 {name=l86 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 640 440 0 0 {name=l87 sig_type=std_logic lab=vss}
