@@ -105,7 +105,7 @@ set widths {
         nc 2.0
     }
     sense {
-        nc 2.0
+        nc 8.0
         pu 0.42
         en 2.1
         ep 10.0
@@ -113,18 +113,18 @@ set widths {
         hp 2.0
         wn 1.0
         wp 2.0
-        ra 2.0
+        ra 3.0
         sa 2.0
         sw 2.0
         kn 0.42
         an 2.0
         ap 2.0
-        s1 5.0
-        s2 5.0
+        s1 8.0
+        s2 8.0
         fn 0.42
         fp 0.42
-        qn 1.0
-        qp 3.0
+        qn 2.0
+        qp 5.0
         rs 6.0
         ru 0.42
         r1 3.0
@@ -132,6 +132,6 @@ set widths {
         cn 0.42
         cp 0.42
         on 2.0
-        ou 6.0
+        ou 8.0
     }
 }
