@@ -51,6 +51,7 @@ let av_delay_ns = -1e9
 let missed = 0
 let dark_flags = 0
 let quench_margin_ns = 1000
+let flag_end_ns = 1000
 let hold_margin_ns = 1000
 foreach cycle 3 5 7
   let t_cycle = first + $cycle * period
@@ -101,6 +102,12 @@ foreach cycle 3 5 7
     end
   end
   echo "photon cycle $cycle: av_delay_ns = $&delay detector_ns = $&lo_ns"
+
+  * the end photon's flag, from its own clock edge; the next edge comes one period later
+  let this = $cycle
+  if this = 7 & t_flag > t_photon
+    let flag_end_ns = (t_flag - t_cycle) * 1e9
+  end
   if delay > av_delay_ns
     let av_delay_ns = delay
   end
@@ -141,5 +148,6 @@ else
   print dark_flags
   print quench_margin_ns
   print hold_margin_ns
+  print flag_end_ns
 end
 .endc
