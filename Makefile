@@ -5,10 +5,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 WIDTHS := data/widths.tcl layout/fingers.tcl
 
-CELLS := hv_stack ls_3v3 ls_6v6 clamp oneshot interlock
-BENCHES := stack ls_3v3 ls_6v6 chain clamp powerup window
+CELLS := hv_stack ls_3v3 ls_6v6 clamp oneshot interlock sense
+# Cells drawn as schematics only, until their layout generators exist
+SCHEMATICS := gate_channel
+BENCHES := stack ls_3v3 ls_6v6 chain clamp powerup window flag
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -44,6 +46,9 @@ build/layout/.done: $(wildcard layout/*.tcl) $(WIDTHS)
 	@touch $@
 
 $(LAYOUTS): build/layout/.done
+
+# The top netlist holds every cell below it
+build/netlist/gate_channel.spice: $(filter-out xschem/tb_% xschem/gate_channel.sch,$(wildcard xschem/*.sch xschem/*.sym))
 
 # Device tables rebuilt for comparison with data/devices
 build/devices/tt.tsv: sizer/vinstack sizer/devices.tcl sizer/corners.tcl sizer/runner.tcl

@@ -7,6 +7,7 @@ source [file join $here ls_6v6.tcl]
 source [file join $here clamp.tcl]
 source [file join $here oneshot.tcl]
 source [file join $here interlock.tcl]
+source [file join $here sense.tcl]
 source [file join $here .. data widths.tcl]
 
 # Draw hv_stack from the widths file
@@ -68,4 +69,14 @@ interlock::draw $widths
 select top cell
 puts "layout: interlock box [box values]"
 writeall force interlock
+
+# Draw sense
+puts "layout: sense"
+load sense -silent
+units microns
+snap internal
+sense::draw $widths
+select top cell
+puts "layout: sense box [box values]"
+writeall force sense
 quit -noprompt
