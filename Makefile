@@ -8,7 +8,7 @@ WIDTHS := data/widths.tcl layout/fingers.tcl
 CELLS := hv_stack ls_3v3 ls_6v6 clamp
 # Cells drawn as schematics only, until their layout generators exist
 SCHEMATICS := oneshot interlock sense gate_channel
-BENCHES := stack ls_3v3 ls_6v6 chain clamp powerup window flag
+BENCHES := stack ls_3v3 ls_6v6 chain clamp powerup window flag gate photon
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)

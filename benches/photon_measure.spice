@@ -13,6 +13,19 @@ let cath_mid = $&m_v66 / 2
 let av_delay_ns = -1e9
 let missed = 0
 let place = vector(3)
+
+* a flag in the dark cycle before the photons, which cannot then be told from a photon's flag
+* once gn has risen
+let dark_hi = -1e30
+let t_dark = $&m_first
+let t_dark_end = t_dark + period - 1p
+meas tran dark_hi max v(flag) from=t_dark to=t_dark_end
+let dark_flag = 0
+if dark_hi > flag_mid
+  let dark_flag = 1
+  echo "Note: photon measures: the flag rose in the dark cycle; flags after gn's rise count as missed photons"
+end
+
 let cycle = 1
 
 * cycles 1 to 3 hold the start, middle and end photons
@@ -65,6 +78,10 @@ repeat 3
     meas tran t_flag when v(flag)=flag_mid rise=1 from=t_photon to=t_end
   else
     echo "Note: photon measures: cycle $&cycle: the flag was already high at the photon"
+  end
+  if dark_flag > 0 & t_flag > t_gn
+    echo "Note: photon measures: cycle $&cycle: the flag rose after gn, as it does in the dark cycle"
+    let t_flag = -1
   end
   let delay = 1000
   if t_flag > t_photon
