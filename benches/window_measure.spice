@@ -2,6 +2,7 @@
 .csparam m_first={t_first}
 .csparam m_period={1/f_clk}
 .csparam m_dark={n_dark}
+.csparam m_vdd={vdd}
 
 .control
 run
@@ -13,6 +14,9 @@ let swing_v = 1e9
 let charge_gap_ns = 1e9
 let charge_tail_ns = -1e9
 let rise_95_ns = -1e9
+let flag_mid = $&m_vdd / 2
+let dark_flags = 0
+let flag_broken = 0
 let cycle = 0
 
 repeat $&m_dark
@@ -133,7 +137,22 @@ repeat $&m_dark
     let rise_95_ns = rise
   end
 
+  * flag raised in a dark cycle, or still high from before it
+  let flag_hi = -1e30
+  meas tran flag_hi max v(flag) from=t_cycle to=t_end
+  if flag_hi < -1e29
+    let flag_broken = 1
+  end
+  if flag_hi > flag_mid
+    let dark_flags = dark_flags + 1
+    echo "Note: window measures: cycle $&cycle: flag high in a dark cycle"
+  end
+
   let half_last = cath_mid
+  let gn_last = -1
+  if gn_hi - gn_lo > 1
+    let gn_last = (gn_hi + gn_lo) / 2
+  end
   let cycle = cycle + 1
 end
 
@@ -184,6 +203,49 @@ else
     if t_half > t_cycle
       let photon_after_half_ns = (t_photon - t_half) * 1e9
       print photon_after_half_ns
+    end
+  end
+
+  * the mid-window photon's cycle; a flag already high at the photon sees nothing
+  let t_cycle = $&m_first + (n_dark + 1) * period
+  let t_end = t_cycle + period - 1p
+  let t_photon = -1
+  meas tran t_photon when v(photon)=0.5 rise=1 from=t_cycle to=t_end
+  let flag_at = -1e30
+  if t_photon > t_cycle
+    meas tran flag_at find v(flag) at=t_photon
+  end
+  if flag_at < -1e29
+    let flag_broken = 1
+  end
+  if t_photon < t_cycle
+    echo "Error: window measures: no photon in the mid-window photon cycle"
+  else
+    if flag_broken > 0
+      echo "Error: window measures: the flag could not be read"
+    else
+      let t_flag = -1
+      if flag_at < flag_mid
+        meas tran t_flag when v(flag)=flag_mid rise=1 from=t_photon to=t_end
+      else
+        echo "Note: window measures: the flag was already high at the mid-window photon"
+      end
+      * with flags in the dark cycles, a flag after gn's rise may be the quench's own
+      let t_gn = -1
+      if gn_last > 0 & t_flag > t_photon
+        meas tran t_gn when v(gn)=gn_last rise=1 from=t_photon to=t_end
+      end
+      if dark_flags > 0 & t_gn > t_photon & t_flag > t_gn
+        echo "Note: window measures: the flag rose after gn, as it does in the dark cycles"
+        let t_flag = -1
+      end
+      let window_missed = 0
+      if t_flag < t_photon
+        let window_missed = 1
+        echo "Note: window measures: the mid-window photon raised no flag"
+      end
+      print dark_flags
+      print window_missed
     end
   end
 end

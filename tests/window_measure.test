@@ -12,8 +12,8 @@ proc check_case {path} {
     set folder [work_folder window_measure [file rootname [file tail $path]]]
     set channel [open [file join $folder deck.spice] w]
     puts $channel $text
-    puts $channel ".param t_first=1n n_dark=4 f_clk=80e6"
-    puts $channel ".tran 10p 66n 0 10p"
+    puts $channel ".param t_first=1n n_dark=4 f_clk=80e6 vdd=1.8"
+    puts $channel ".tran 10p 78n 0 10p"
     puts $channel ".include $::measures"
     puts $channel ".end"
     close $channel
