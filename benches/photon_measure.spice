@@ -14,14 +14,15 @@ let av_delay_ns = -1e9
 let missed = 0
 let place = vector(3)
 
-* a flag in the dark cycle before the photons, which cannot then be told from a photon's flag
-* once gn has risen
-let dark_hi = -1e30
+* a flag raised in the dark cycle before the photons, which cannot then be told from a photon's
+* flag once gn has risen; a flag that is only still high from the operating point is reset by
+* the first clock edge and raises nothing
 let t_dark = $&m_first
 let t_dark_end = t_dark + period - 1p
-meas tran dark_hi max v(flag) from=t_dark to=t_dark_end
+let t_dark_flag = -1
+meas tran t_dark_flag when v(flag)=flag_mid rise=1 from=t_dark to=t_dark_end
 let dark_flag = 0
-if dark_hi > flag_mid
+if t_dark_flag > t_dark
   let dark_flag = 1
   echo "Note: photon measures: the flag rose in the dark cycle; flags after gn's rise count as missed photons"
 end

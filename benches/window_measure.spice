@@ -16,6 +16,7 @@ let charge_tail_ns = -1e9
 let rise_95_ns = -1e9
 let flag_mid = $&m_vdd / 2
 let dark_flags = 0
+let dark_rises = 0
 let flag_broken = 0
 let cycle = 0
 
@@ -147,6 +148,13 @@ repeat $&m_dark
     let dark_flags = dark_flags + 1
     echo "Note: window measures: cycle $&cycle: flag high in a dark cycle"
   end
+  let t_flag_rise = -1
+  if flag_hi > flag_mid
+    meas tran t_flag_rise when v(flag)=flag_mid rise=1 from=t_cycle to=t_end
+  end
+  if t_flag_rise > t_cycle
+    let dark_rises = dark_rises + 1
+  end
 
   let half_last = cath_mid
   let gn_last = -1
@@ -230,12 +238,12 @@ else
       else
         echo "Note: window measures: the flag was already high at the mid-window photon"
       end
-      * with flags in the dark cycles, a flag after gn's rise may be the quench's own
+      * with flags raised in the dark cycles, a flag after gn's rise may be the quench's own
       let t_gn = -1
       if gn_last > 0 & t_flag > t_photon
         meas tran t_gn when v(gn)=gn_last rise=1 from=t_photon to=t_end
       end
-      if dark_flags > 0 & t_gn > t_photon & t_flag > t_gn
+      if dark_rises > 0 & t_gn > t_photon & t_flag > t_gn
         echo "Note: window measures: the flag rose after gn, as it does in the dark cycles"
         let t_flag = -1
       end
