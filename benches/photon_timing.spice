@@ -42,11 +42,11 @@ Cstep step 0 1f
 Xpulse step out photon_pulse lag=100p
 .ends
 
-* End photon: gn's rise through vt in the armed cycle, one period less lead later. gn must have
-* fallen in the armed cycle first, because it is still high from the last window when the cycle
-* starts.
-.subckt photon_end gn vt en out period=12.5n lead=100p
-Bopen open_set 0 V = (v(open) > 0.5 || (v(en) > 0.5 && v(gn) < v(vt))) ? 1 : 0
+* End photon: gn's rise through vt in the armed cycle, one period less lead later. Only a rise
+* after cath has passed half counts, because gn is still high from the last window when the cycle
+* starts and can lift briefly while the window opens.
+.subckt photon_end cath gn vt en out half=3.3 period=12.5n lead=100p
+Bopen open_set 0 V = (v(open) > 0.5 || (v(en) > 0.5 && v(cath) > {half})) ? 1 : 0
 Ropen open_set open 1k
 Copen open 0 1f
 Bclose close_set 0 V = (v(close) > 0.5 || (v(open) > 0.5 && v(gn) > v(vt))) ? 1 : 0

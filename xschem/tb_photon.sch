@@ -51,7 +51,7 @@ Ven1 en1 0 pwl(0 0 \{t_first + 1/f_clk\} 0 \{t_first + 1/f_clk + 1p\} 1 \{t_firs
 Ven2 en2 0 pwl(0 0 \{t_first + 2/f_clk\} 0 \{t_first + 2/f_clk + 1p\} 1 \{t_first + 3/f_clk\} 1 \{t_first + 3/f_clk + 1p\} 0)
 Xstart cath en1 p_start photon_start half=\{v66/2\} lag=100p
 Xmid cath gn vt_n0 en1 p_mid photon_mid half=\{v66/2\} period=\{1/f_clk\}
-Xend gn vt_n0 en2 p_end photon_end period=\{1/f_clk\} lead=100p
+Xend cath gn vt_n0 en2 p_end photon_end half=\{v66/2\} period=\{1/f_clk\} lead=100p
 Bphoton photon 0 V = v(p_start) + v(p_mid) + v(p_end)
 * N0's gate, and N0's threshold from a replica of its device at 1 uA, fed by a source of its own
 * so that no supply figure carries it
