@@ -220,8 +220,8 @@ Mismatch
 --------
 
 The rows with 30 mismatch samples run at tt with fixed seeds (``signoff sim
-signoff/gate_channel.toml BENCH --corner tt --schematic --samples 30``, photon bench at commit
-84f9a08, gate bench at commit GATE_COMMIT).
+signoff/gate_channel.toml BENCH --corner tt --schematic --samples 30`` for both benches at commit
+84f9a08, with the sense cell of commit ad5c79e).
 
 ================= ==================== ==================== ======
 figure            least                greatest             limit
@@ -230,5 +230,23 @@ photon.av_delay   1.004 ns             1.064 ns (sample 24) 1.5 ns
 photon.missed     0                    0                    0
 photon.power      1.674 mW             1.704 mW             5.0 mW
 photon.stress     1.603 V (sample 4)   1.610 V              0 V
-GATE_ROWS
+gate.swing        6.526 V (sample 30)  6.597 V              6.0 V
+gate.slew_rise    9.936 V/ns           10.00 V/ns           5.0 V/ns
+gate.slew_fall    9.611 V/ns           9.658 V/ns           5.0 V/ns
+gate.dark         0                    1 (28 samples)       0
+gate.power        1.576 mW             1.586 mW (sample 24) 5.0 mW
+gate.stress       1.603 V (sample 4)   1.610 V              0 V
 ================= ==================== ==================== ======
+
+In 28 of the 30 samples the flag latch comes up set, so dark misses there for the reason given
+under Dark cycles. Every other row holds with wide margin in every sample.
+
+Run time
+--------
+
+One run of the gate bench takes 17.5 s of ngspice CPU at tt, of which writing the 236 MB of node
+voltages for the stress check is part, and the stress check then takes 37.6 s on that file. One
+photon run takes 3.3 s and its stress check 6.5 s. Measured with ``/usr/bin/time`` on the decks of
+the sample runs above, one thread each. The gate bench therefore meets its 20 s in simulation
+but not with its post script, and each gate run leaves 236 MB in its run folder, about 7 GB for
+the 30 samples.
