@@ -216,6 +216,28 @@ because it waits for the end of the charge (One-shot and interlock, Start photon
 at ss_hot leaves 66 ps to the 1.5 ns limit. The photons land 0.088 to 0.109 ns after cath's
 half swing and before gn's threshold, and at 0.500 to 0.504 of the window for the middle one.
 
+Sense cell of commit c1e4a3c
+----------------------------
+
+The sense cell moved on while the runs above were made. After its merge (commit 73e25aa) the
+same commands at tt, ss_hot and ff_cold, without the low-supply crossings, give the following.
+
+========= ====== ====== ====== ===== ====== ====== ====== ======
+corner    swing  rise   fall   dark  power  start  missed delay
+          V      V/ns   V/ns   flags mW     ns            0.5 V
+========= ====== ====== ====== ===== ====== ====== ====== ======
+tt        6.563  9.88   9.37   1     1.62   1.028  1      0.879
+ss_hot    5.948  6.31   5.83   1     1.31   1.441  0      1.195
+ff_cold   7.142  14.93  13.22  0     2.00   0.792  1      1000
+========= ====== ====== ====== ===== ====== ====== ====== ======
+
+Start is the start photon's delay, missed counts at v_bo = 1.0 V, and delay 0.5 V is
+av_delay_ns at v_bo = 0.5 V. With this sense cell the end photon raises no flag at tt and
+ff_cold. It lands 92 and 88 ps before gn reaches N0's threshold, and the flag stays low until the
+next clock edge, so av_delay_ns reads 1000 ns at both corners. At ff_cold the end photon is
+also missed at v_bo = 0.5 V. At ss_hot every photon is seen, with the start photon 59 ps inside
+its limit. The mismatch samples below were run with the earlier sense cell only.
+
 Mismatch
 --------
 
