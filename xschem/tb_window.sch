@@ -112,6 +112,9 @@ XNT vt_n0 vt_n0 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1
 * The bench starts idle with the window closed: the window latch also has a metastable operating
 * point, which the solver finds at ff_cold, and from there the first cycle starts with cath high.
 .nodeset v(win)=\{vdd\}
+* The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
+* the first edge resets it.
+.nodeset v(xse.fb)=\{v33\}
 .tran 20p \{t_first + (n_dark + 2)/f_clk\} 0 20p
 .include ../../benches/window_measure.spice
 .include ../../benches/stress_save.spice"}
