@@ -191,6 +191,16 @@ else
   print i_v33_ua
   print i_v66_ua
 
+  * a window that never closes leaves cath high, so no photon cycle can start
+  if window_min_ns > 999
+    echo "Note: window measures: a dark window never closed, so the photon cycles count as failed"
+    let start_trip_ns = 1000
+    let window_missed = 1
+    print start_trip_ns
+    print dark_flags
+    print window_missed
+  else
+
   * the photon cycle; photon_after_half_ns is where the photon met cath's rise
   let t_cycle = $&m_first + n_dark * period
   let t_end = t_cycle + period - 1p
@@ -255,6 +265,7 @@ else
       print dark_flags
       print window_missed
     end
+  end
   end
 end
 .endc

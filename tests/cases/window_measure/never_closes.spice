@@ -1,6 +1,7 @@
 * window measure case: cath never falls and gn never rises, as with a stopped timer
-* expect window_min_ns=1000 charge_gap_ns=1000 start_trip_ns=0.605714
+* expect window_min_ns=1000 charge_gap_ns=1000 start_trip_ns=1000 window_missed=1
 * note cycle 0: gn never rose through its midpoint
+* note a dark window never closed
 Vcath cath 0 pwl(0.0000n 0.0000 2.0000n 0.0000 2.4000n 6.6000 13.4900n 6.6000 25.9900n 6.6000 38.4900n 6.6000 50.9900n 6.6000 52.5000n 6.6000 53.0000n 1.0000 70.0000n 1.0000)
 Vgp gp 0 pwl(0.0000n 6.6000 1.5000n 6.6000 1.6000n 3.3000 2.6000n 3.3000 2.7000n 6.6000 14.0000n 6.6000 14.1000n 3.3000 15.1000n 3.3000 15.2000n 6.6000 26.5000n 6.6000 26.6000n 3.3000 27.6000n 3.3000 27.7000n 6.6000 39.0000n 6.6000 39.1000n 3.3000 40.1000n 3.3000 40.2000n 6.6000 51.5000n 6.6000 51.6000n 3.3000 70.0000n 3.3000)
 Vgn gn 0 pwl(0.0000n 3.3000 1.1000n 3.3000 1.2000n 0.0000 13.6000n 0.0000 13.7000n 0.0000 26.1000n 0.0000 26.2000n 0.0000 38.6000n 0.0000 38.7000n 0.0000 51.1000n 0.0000 51.2000n 0.0000 70.0000n 0.0000)
