@@ -29,8 +29,14 @@ L1   v33 collapsing with v66 held puts 6.6     high     Powerup bench with the r
      to 7.26 V on P1's gate oxide.                      clamp keeps v66 - v33 below 5.5 V.        ff_cold, v33 collapsing inside a window;
                                                                                                   clamp_hold: 4.55 V at most (commit
                                                                                                   8efcda8, doc/clamp.rst).
-L2   Photons at the window's start or end      high     Photons at start, middle and end; sense   Step 5: photon.missed and
-     are masked or delayed.                             orders the falls of cath and nm.          photon.av_delay_ns at three times.
+L2   Photons at the window's start or end are  high     Photons at start, middle and end; sense   The photon bench places the three photons
+     masked or delayed.                                 orders the falls of cath and nm.          from the run's own edges
+                                                                                                  (av_delay_corners, missed_corners, own
+                                                                                                  rows at v_bo 0.5 V). On the channel's
+                                                                                                  schematic the end photon raises no flag
+                                                                                                  at tt and ff_cold at v_bo 1.0 V, listed
+                                                                                                  in signoff/pending; at 0.5 V none is
+                                                                                                  missed (signoff run at commit ea4fbe1).
 L3   The ss_hot swing row was called out of    high     Decided by the extracted simulation;      stack_swing_corners in signoff: 6.060 V
      reach, but cath settles above v66 after            the model includes P0's turn-off          at ss_hot after extraction (commit
      P0 turns off.                                      coupling, checked once by hand.           943803e). Hand check in doc/hv_stack.rst.
@@ -48,8 +54,12 @@ B1   ls_6v6 with a contending latch draws      high,    ls_6v6 draws no static c
                                                                                                   10 uA allocation; chain_i66 (stretch)
                                                                                                   shows 226 to 276 uA for the channel.
                                                                                                   Listed in signoff/pending.
-B2   Thick-oxide logic at 1.62 V, ss_hot,      high     Window gate and latch in D33; one D18     Step 5: photon.av_delay_ns at ss_hot.
-     takes 1.5 ns for the flag path.                    stage drives flag; r_av fixed at 1 kohm.
+B2   Thick-oxide logic at 1.62 V, ss_hot,      high     Window gate and latch in D33; one D18     The sense cell's gate and latch are in
+     takes 1.5 ns for the flag path.                    stage drives flag; r_av fixed at 1 kohm.  D33 and its flag driver is one D18 stage.
+                                                                                                  av_delay_corners at ss_hot: 1.34 ns on
+                                                                                                  the channel's schematic (signoff run at
+                                                                                                  commit ea4fbe1); the start photon is the
+                                                                                                  slowest (Sense path and flag, Delay budget at ss_hot).
 B3   A whole gate_channel sign-off run takes   high     Per-run CPU targets, 20 ps maximum step,  The stack bench uses a 20 ps maximum step
      about 75 minutes on 2 cores.                       capacitance-only extraction.              and capacitance-only extraction; 0.4 s
                                                                                                   CPU per run and 0.6 s for its post
@@ -225,6 +235,11 @@ D2   A photon 100 ps after cath rises through  high     The charge ends within a
      the avalanche until the charge ends.               measures the wait.                        ss_hot miss is listed (signoff sim at
                                                                                                   commit 272826c). Step 5:
                                                                                                   photon.av_delay_ns.
+D3   With v_bo at 1.0 V and a D33 detector     high     The fall is budgeted by its formula (0.3  Sense path and flag, Delay budget at ss_hot, gives the hand sum per
+     behind a v33 cascode (trip at most 2.2             ns, taken from wiring), with a detector   photon time at ss_hot for v_bo 0.5 and
+     V), the cathode fall takes at least 0.29           on pm as the alternative.                 1.0 V beside the simulation; the detector
+     ns, against its 0.2 ns share.                                                                behind its cascode trips at 1.72 V at
+                                                                                                  ss_hot. The detector on pm was not tried.
 D4   The crossing list had no ss at -40 C      high     Both high-supply crossings are on the     Rows at temp -40 and 125 C with vdd
      with high supplies, where stress_powerup           list, and every bench that prints         1.98, v33 3.63 and v66 7.26 V (each
      already failed (C4). N1 and any sense              stress_margin_v keeps a row at each.      supply the deck uses):
@@ -288,6 +303,13 @@ R1   charge_tail at 0.35 ns let the start      high     Own row start_trip (phot
                                                                                                   (signoff sim at commit 272826c).
                                                                                                   tests/window_measure.test covers both
                                                                                                   measures.
+R2   The end photon placed 100 ps before the   high     The end photon sits 100 ps before gn      The photon bench places the end photon
+     one-shot ends lands up to one ls_3v3               rises through N0's threshold; the window  from gn's crossing of a replica N0
+     delay before N0 turns on, and a window             gate is taken from gn.                    threshold, and the sense cell's window
+     gate timed from the one-shot masks the                                                       gate is taken from gn. missed_corners
+     real end of every window, yet missed                                                         reads 1 at tt and ff_cold, the end
+     reads 0.                                                                                     photon, listed in signoff/pending
+                                                                                                  (signoff run at commit ea4fbe1).
 R3   A photon in one of the window bench's     high     window_min_ns and swing_v from the dark   The window bench measures four dark
      four cycles makes window_min_ns read W/2           cycles only; missed from a separate       cycles and puts the start photon in a
      + 0.19 ns and swing_v about 1 V.                   photon cycle.                             fifth (benches/window_measure.spice);
