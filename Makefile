@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) | xschem-home
 	@$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) $< > build/netlist/$*.out 2>&1 || { cat build/netlist/$*.out; exit 1; }
 	@test -s $@
 
-build/benches/%.spice: xschem/tb_%.sch $(CELLS:%=xschem/%.sym) $(WIDTHS) | xschem-home
+build/benches/%.spice: xschem/tb_%.sch $(CELLS:%=xschem/%.sym) $(SCHEMATICS:%=xschem/%.sch) $(SCHEMATICS:%=xschem/%.sym) $(WIDTHS) | xschem-home
 	@mkdir -p $(@D)
 	@echo "bench deck: $*"
 	@$(XSCHEM) -o $(@D) -N $*.spice $< > build/benches/$*.out 2>&1 || { cat build/benches/$*.out; exit 1; }
