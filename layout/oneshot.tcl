@@ -36,9 +36,10 @@ namespace eval oneshot {
     }
 }
 
-# Draw the one-shot into the current cell from the widths dict
+# Draw the one-shot into the current cell from the widths dict, nets that lie apart sharing a
+# track height to keep the cell inside its area budget
 proc oneshot::draw {widths} {
     variable groups
     rowcell::draw_table oneshot $groups $widths {clk iwin win chg vdd vss} {cd p e1 pb t w m} \
-        {t w cd win m p pb e1 clk}
+        {t w cd win m p pb e1 clk} 1
 }

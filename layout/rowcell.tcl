@@ -16,6 +16,10 @@ namespace eval rowcell {
     variable pitch 0.7
     variable clear 1.0
 
+    # Least gap between segments that share a track, with a wide margin over the 0.14 um
+    # metal2 spacing (met2.2)
+    variable span_gap 1.0
+
     # Room for the riser of a lone device's own guard ring, um
     variable guard_room 1.0
 }
@@ -40,7 +44,7 @@ proc rowcell::via2 {x y} {
 
 # Draw a cell from a table of groups: kind, then name kind length {d g s b} for each device,
 # with the widths taken from the widths dict under the cell's name
-proc rowcell::draw_table {cell groups widths ports labels {nearest {}}} {
+proc rowcell::draw_table {cell groups widths ports labels {nearest {}} {pack 0}} {
     set layout {}
     foreach {kind devices} $groups {
         set specs {}
@@ -51,7 +55,7 @@ proc rowcell::draw_table {cell groups widths ports labels {nearest {}}} {
         }
         lappend layout [list $kind $specs]
     }
-    return [draw $layout $ports $labels $nearest]
+    return [draw $layout $ports $labels $nearest $pack]
 }
 
 # Return an x between x0 and x1 at least 0.7 um from every riser
@@ -71,14 +75,79 @@ proc rowcell::free_x {risers x0 x1} {
     error "no room for a ring riser between $x0 and $x1 um"
 }
 
+# Return the ends of a track across the riser xs, widened for the via pads
+proc rowcell::span {xs} {
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+}
+
+# Give each net of spans, a dict of net -> riser xs, the index of its track, 0 nearest the row.
+# The nets of nearest come first in their order, then the others. Unpacked, every net has a
+# track of its own and the others follow in order of first use. Packed, the others are taken by
+# left edge, and each net takes the lowest track on which it stands span_gap clear of every
+# segment already there.
+proc rowcell::assign_tracks {spans nearest pack} {
+    variable span_gap
+    foreach net $nearest {
+        if {![dict exists $spans $net]} {
+            error "net $net reaches no device"
+        }
+    }
+    set others {}
+    foreach net [dict keys $spans] {
+        if {$net ni $nearest} {
+            lappend others [list $net [lindex [span [dict get $spans $net]] 0]]
+        }
+    }
+
+    # Give every net a track of its own, the others in order of first use
+    set tracks [dict create]
+    if {!$pack} {
+        set index 0
+        foreach net [concat $nearest [lmap item $others {lindex $item 0}]] {
+            dict set tracks $net $index
+            incr index
+        }
+        return $tracks
+    }
+
+    # Put each net on the lowest track with room, the others by left edge
+    set order [concat $nearest [lmap item [lsort -real -index 1 $others] {lindex $item 0}]]
+    set segments {}
+    foreach net $order {
+        lassign [span [dict get $spans $net]] x0 x1
+        set index 0
+        foreach taken $segments {
+            set free 1
+            foreach segment $taken {
+                lassign $segment start end
+                if {$x0 < $end + $span_gap && $start < $x1 + $span_gap} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr index
+        }
+        if {$index == [llength $segments]} {
+            lappend segments {}
+        }
+        lset segments $index end+1 [list $x0 $x1]
+        dict set tracks $net $index
+    }
+    return $tracks
+}
+
 # Draw a cell from its device list.
 # groups is a list of {kind devices}, kind one of substrate, nwell, own, domain. Wells of the
 # own group can rise above v33, so the group gets a p+ ring on vss of its own. The deep n-well
 # and n+ ring of a domain group are on v66, or on the net named after it, as in {domain v33}.
 # Each device is a dict: name, kind (nfet or pfet), w, l, and nets d g s b.
 # ports lists the port nets in order; labels lists inner nets to label. nearest lists nets whose
-# tracks come first, nearest the row, to keep their risers short.
-proc rowcell::draw {groups ports labels {nearest {}}} {
+# tracks come first, nearest the row, to keep their risers short. With pack set, nets whose
+# tracks lie apart share a height.
+proc rowcell::draw {groups ports labels {nearest {}} {pack 0}} {
     variable gap_same
     variable gap_island
     variable gap_wells
@@ -248,26 +317,19 @@ proc rowcell::draw {groups ports labels {nearest {}}} {
         set top [expr {max($top, $gy1 + $domain::ring_width)}]
     }
 
-    # One metal2 track per net above the row, the nearest nets first, then in order of first use
-    set nets {}
-    foreach net $nearest {
-        if {[lsearch -exact -index 0 $risers $net] < 0} {
-            error "net $net reaches no device"
-        }
-        lappend nets $net
-    }
+    # Place the tracks above the row, the nearest nets first
+    set spans [dict create]
     foreach item $risers {
-        set net [lindex $item 0]
-        if {$net ni $nets} {
-            lappend nets $net
-        }
+        dict lappend spans [lindex $item 0] [lindex $item 1]
     }
+    set indices [assign_tracks $spans $nearest $pack]
+    set heights {}
     set y [expr {$top + $clear}]
-    set tracks [dict create]
-    foreach net $nets {
-        dict set tracks $net $y
+    for {set index 0} {$index <= [tcl::mathfunc::max {*}[dict values $indices]]} {incr index} {
+        lappend heights $y
         set y [expr {$y + $pitch}]
     }
+    set tracks [dict map {net index} $indices {lindex $heights $index}]
 
     # Check that no two risers share a column
     set sorted [lsort -real -index 1 $risers]
@@ -280,19 +342,16 @@ proc rowcell::draw {groups ports labels {nearest {}}} {
 
     # Risers up to their tracks, tracks across their risers
     set half [expr {$riser / 2}]
-    set spans [dict create]
     foreach item $risers {
         lassign $item net rx ry
         set ty [dict get $tracks $net]
         magtools::paint_rect metal3 [expr {$rx - $half}] $ry [expr {$rx + $half}] $ty
         via2 $rx $ty
-        dict lappend spans $net $rx
     }
     set half [expr {$track / 2}]
     dict for {net xs} $spans {
         set ty [dict get $tracks $net]
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        lassign [span $xs] x0 x1
         magtools::paint_rect metal2 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
     }
 
@@ -304,12 +363,12 @@ proc rowcell::draw {groups ports labels {nearest {}}} {
             error "port $net reaches no device"
         }
         set ty [dict get $tracks $net]
-        set x0 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.2}]
+        set x0 [lindex [span [dict get $spans $net]] 0]
         magtools::port_label $net metal2 $index $x0 [expr {$ty - $half}] [expr {$x0 + 0.4}] [expr {$ty + $half}]
     }
     foreach net $labels {
         set ty [dict get $tracks $net]
-        set x0 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.2}]
+        set x0 [lindex [span [dict get $spans $net]] 0]
         magtools::net_label $net metal2 $x0 [expr {$ty - $half}] [expr {$x0 + 0.4}] [expr {$ty + $half}]
     }
     return $placed

@@ -40,6 +40,42 @@ test rects-missing "a missing cell file fails" -body {
     magtools::read_rects [file join $::root build no_such_cell.mag]
 } -returnCodes error -match glob -result {*is missing}
 
+# Track packing of the row generator
+source [file join $::root layout rowcell.tcl]
+
+# Return the packed track index of each of nets
+proc packed {spans nearest nets} {
+    set tracks [rowcell::assign_tracks $spans $nearest 1]
+    lmap net $nets {dict get $tracks $net}
+}
+
+test pack-apart "two nets with disjoint spans share a track, in either order" -body {
+    list [packed {a {0 1} b {3 4}} {} {a b}] [packed {b {3 4} a {0 1}} {} {a b}] \
+        [packed {a {0 1} b {3 4}} {b a} {a b}]
+} -result {{0 0} {0 0} {0 0}}
+
+test pack-overlap "two nets whose spans overlap take a track each, in either order" -body {
+    list [packed {a {0 3} b {2 5}} {} {a b}] [packed {b {2 5} a {0 3}} {} {a b}] \
+        [packed {a {0 3} b {2 5}} {b a} {a b}]
+} -result {{0 1} {0 1} {1 0}}
+
+test pack-close "two nets closer than the clearance take a track each, in either order" -body {
+    list [packed {a {0 1} b {2 3}} {} {a b}] [packed {b {2 3} a {0 1}} {} {a b}] \
+        [packed {a {0 1} b {2 3}} {b a} {a b}]
+} -result {{0 1} {0 1} {1 0}}
+
+test pack-left-edge "nets after the nearest ones are packed by left edge, not by first use" -body {
+    packed {c {4 5} a {0 1} b {2.5 3.5}} {} {a b c}
+} -result {0 0 1}
+
+test pack-off "unpacked, every net has a track of its own, the nearest nets first" -body {
+    rowcell::assign_tracks {a {0 1} b {3 4} c {6 7}} {c} 0
+} -result {c 0 a 1 b 2}
+
+test pack-missing "a nearest net that reaches no device fails" -body {
+    rowcell::assign_tracks {a {0 1}} {a x} 1
+} -returnCodes error -result {net x reaches no device}
+
 # Device tables of the row cells against their schematics
 source [file join $::root layout oneshot.tcl]
 source [file join $::root layout interlock.tcl]
