@@ -330,6 +330,11 @@ ls_3v3 is: one row of devices, each in its own guard ring, and a metal2 track pe
 row. The tracks of the nets that set the timing are placed nearest the row (t, w and cd in the
 one-shot, c1 to c3 and the path from x to gn in the interlock).
 
+The one-shot's tracks are packed. Nets whose track segments stand at least 1.0 um apart share
+a track height, and its 13 nets take 8 tracks instead of 13. The nearest nets are placed first,
+in their order, and the others follow by left edge, each on the lowest track with room. The
+interlock keeps a track per net.
+
 The one-shot has an n-well on vdd at each end. The charge devices sit at the left boundary
 between n-well and substrate, and the timer and the window latch at the right one, so that t, w
 and win stay short. The interlock starts with LA in an n-well of its own on gp, inside a p+ ring
@@ -340,14 +345,15 @@ beside each other, then the NAND and the output inverter.
 ========= ======= ================= ======= ==========
 cell      devices outline, um       um2     allocation
 ========= ======= ================= ======= ==========
-oneshot   21      85.07 x 17.22     1465    1500 um2
+oneshot   21      85.07 x 13.72     1167    1500 um2
 interlock 17      80.05 x 20.17     1633    none
 ========= ======= ================= ======= ==========
 
-Areas from ``make views`` at commit 272826c. Both cells pass DRC and LVS in ``signoff run
-signoff/gate_channel.toml --only drc,lvs,pex`` at commit c652677, with DN then at 5.25 um in two
-fingers (1505 um2). The interlock takes more than the
-1100 um2 scaled from ls_3v3, for LA's ring and the deep n-well.
+The interlock's area is from ``make views`` at commit 272826c, the one-shot's at commit da90280.
+Both cells pass DRC and LVS in ``signoff run signoff/gate_channel.toml --only drc,lvs,pex`` at
+commit c652677, with DN then at 5.25 um in two fingers (1505 um2), and again at commit da90280
+with the one-shot's tracks packed. The interlock takes more than the 1100 um2 scaled from
+ls_3v3, for LA's ring and the deep n-well.
 
 Note that the guard ring check cannot judge the interlock, because it requires a v66 port, which
 the interlock does not have. The check was run once on a copy of the GDS with a v66 label added
@@ -357,8 +363,14 @@ The wiring adds 5 to 21 fF to every inner net of both cells (t 9 fF, cd 9 fF, w 
 p 17 fF and pb 21 fF in the one-shot, c1 7 fF and c2 13 fF in the interlock). It lengthens the
 window at a low iwin current by about 3 ns and the charge pulse by about 10 %, which is why the
 pin's range starts at 6 uA and DN is 1.86 um long (Charge pulse and tail). With DN at 1.86 um
-the one-shot measures 85.07 x 17.22 um, 1465 um2 (``make views`` at commit 272826c), and the
-row oneshot_area holds it to 1500 um2.
+and a track per net the one-shot measured 85.07 x 17.22 um, 1465 um2 (``make views`` at commit
+272826c). With packed tracks it measures 85.07 x 13.72 um, 1167 um2, and the row oneshot_area
+holds it to 1500 um2.
+
+Packing lowers the wiring of most one-shot nets by up to 3 fF (p 14 fF, clk 11 fF, iwin 5 fF)
+and raises it on w by 0.8 fF and on win by 0.3 fF (extraction at commit da90280). The bench
+figures of this datasheet were taken with a track per net and have not been repeated on the
+packed layout.
 
 Open items
 ----------
