@@ -90,7 +90,7 @@ Vphoton photon 0 pwl(0 0
 + \{t_first + 3/f_clk + t_start\} 0 \{t_first + 3/f_clk + t_start + 1p\} 1 \{t_first + 3/f_clk + t_start + 50p\} 1 \{t_first + 3/f_clk + t_start + 51p\} 0
 + \{t_first + 5/f_clk + t_mid\} 0 \{t_first + 5/f_clk + t_mid + 1p\} 1 \{t_first + 5/f_clk + t_mid + 50p\} 1 \{t_first + 5/f_clk + t_mid + 51p\} 0
 + \{t_first + 7/f_clk + t_end\} 0 \{t_first + 7/f_clk + t_end + 1p\} 1 \{t_first + 7/f_clk + t_end + 50p\} 1 \{t_first + 7/f_clk + t_end + 51p\} 0)
-.nodeset v(win)=\{vdd\}
+.ic v(win)=\{vdd\}
 * The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
 * the first edge resets it.
 .nodeset v(xse.fb)=\{v33\}

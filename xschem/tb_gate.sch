@@ -56,8 +56,8 @@ C {code_shown.sym} -400 -400 0 0 {name=stimulus only_toplevel=true value="* The 
 * The SPAD sees no photon in this bench.
 .include ../../benches/spad.spice
 Xspad cath 0 0 spad c_spad=\{c_spad\} v_bo=1.0
-* Start idle with the window closed, as the window bench does.
-.nodeset v(xch.win)=\{vdd\}
+* Start with the window latch closed, as the window bench does.
+.ic v(xch.win)=\{vdd\}
 * The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
 * the first edge resets it.
 .nodeset v(xch.xse.fb)=\{v33\}

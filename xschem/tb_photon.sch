@@ -59,8 +59,8 @@ Bgn gn 0 V = v(xch.gn)
 Vvt vt_src 0 \{v33\}
 Ivt vt_src vt_n0 1u
 XNT vt_n0 vt_n0 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1
-* Start idle with the window closed, as the window bench does.
-.nodeset v(xch.win)=\{vdd\}
+* Start with the window latch closed, as the window bench does.
+.ic v(xch.win)=\{vdd\}
 * The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
 * the first edge resets it.
 .nodeset v(xch.xse.fb)=\{v33\}

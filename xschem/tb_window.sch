@@ -109,9 +109,10 @@ Bphoton photon 0 V = v(p_start) + v(p_mid)
 Vvt vt_src 0 \{v33\}
 Ivt vt_src vt_n0 1u
 XNT vt_n0 vt_n0 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1
-* The bench starts idle with the window closed: the window latch also has a metastable operating
-* point, which the solver finds at ff_cold, and from there the first cycle starts with cath high.
-.nodeset v(win)=\{vdd\}
+* The operating point holds the window latch closed, as after an earlier cycle. With the clock low,
+* the latch and its timer also balance at a middle level, which the solver finds at some conditions,
+* and from there the first window is short.
+.ic v(win)=\{vdd\}
 * The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
 * the first edge resets it.
 .nodeset v(xse.fb)=\{v33\}
