@@ -54,18 +54,23 @@ set widths {
         on 2.0
     }
     oneshot {
-        dn 5.0
-        dp 2.0
-        ea 7.0
-        eb 7.0
+        cn 5.0
+        cp 2.0
+        an 2.0
+        ap 7.0
+        cc 5.0
+        dn 10.0
+        dp 3.0
+        ea 5.0
+        eb 5.0
         ec 4.0
-        ed 4.0
-        b1n 3.0
+        ed 10.0
+        b1n 5.0
         b1p 15.0
         b2n 5.0
-        b2p 15.0
+        b2p 10.0
         sn 5.0
-        rp 6.0
+        rp 5.0
         fn 1.0
         fp 3.0
         kn 0.42
@@ -74,7 +79,7 @@ set widths {
         ts 2.0
         mo 4.0
         md 4.0
-        ct 2.0
+        ct 4.0
     }
     interlock {
         la 2.0
@@ -118,7 +123,7 @@ set widths {
         sw 2.0
         kn 0.42
         an 2.0
-        ap 2.0
+        ap 3.5
         s1 8.0
         s2 8.0
         fn 0.42

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {oneshot: from each rising edge of clk, chg low for the charge and win low for the window; a larger iwin current ends the window sooner} -200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=DN L=1.86 W="tcleval([cell_width oneshot dn])" nf="tcleval([cell_fingers oneshot dn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {oneshot: from each rising edge of clk, chg low for the charge and win low for the window; the charge ends once AP has charged d1 and CC; a larger iwin current ends the window sooner} -200 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=DN L=0.5 W="tcleval([cell_width oneshot dn])" nf="tcleval([cell_fingers oneshot dn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 0 0 0 {name=DP L=0.5 W="tcleval([cell_width oneshot dp])" nf="tcleval([cell_fingers oneshot dp])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 30 0 1 {name=l6 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 0 0 0 {name=EA L=0.5 W="tcleval([cell_width oneshot ea])" nf="tcleval([cell_fingers oneshot ea])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 1 {name=l9 sig_type=std_logic lab=p}
@@ -105,11 +105,36 @@ C {lab_pin.sym} 240 410 0 1 {name=l77 sig_type=std_logic lab=iwin}
 C {lab_pin.sym} 240 470 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 440 0 0 {name=l79 sig_type=std_logic lab=iwin}
 C {lab_pin.sym} 240 440 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 440 0 0 {name=CT L=2 W="tcleval([cell_width oneshot ct])" nf="tcleval([cell_fingers oneshot ct])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 440 0 0 {name=CT L=1 W="tcleval([cell_width oneshot ct])" nf="tcleval([cell_fingers oneshot ct])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 460 410 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 470 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 440 0 0 {name=l83 sig_type=std_logic lab=t}
 C {lab_pin.sym} 460 440 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=CN L=0.5 W="tcleval([cell_width oneshot cn])" nf="tcleval([cell_fingers oneshot cn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l85 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 20 690 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 660 0 0 {name=l87 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 20 660 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 660 0 0 {name=CP L=0.5 W="tcleval([cell_width oneshot cp])" nf="tcleval([cell_fingers oneshot cp])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 240 630 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 690 0 1 {name=l90 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 200 660 0 0 {name=l91 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 240 660 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 660 0 0 {name=AN L=0.5 W="tcleval([cell_width oneshot an])" nf="tcleval([cell_fingers oneshot an])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 460 630 0 1 {name=l93 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 460 690 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 660 0 0 {name=l95 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 460 660 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 660 0 0 {name=AP L=0.5 W="tcleval([cell_width oneshot ap])" nf="tcleval([cell_fingers oneshot ap])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 630 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 690 0 1 {name=l98 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 640 660 0 0 {name=l99 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 680 660 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 660 0 0 {name=CC L=6 W="tcleval([cell_width oneshot cc])" nf="tcleval([cell_fingers oneshot cc])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 900 630 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 690 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 660 0 0 {name=l103 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 900 660 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {ipin.sym} -300 -150 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 -110 0 0 {name=p2 lab=iwin}
 C {opin.sym} -300 -70 0 0 {name=p3 lab=win}

@@ -95,7 +95,7 @@ C {code_shown.sym} -400 -650 0 0 {name=stimulus only_toplevel=true value="* The 
 Xspad cath 0 photon spad c_spad=\{c_spad\} v_bo=1.0
 * The photon is cath's own half-swing crossing, enabled in the photon cycle only, delayed 100 ps by
 * a matched line, so it lands at the same place on cath's edge at every corner.
-Ven en 0 pwl(0 0 \{t_photon\} 0 \{t_photon + 1p\} 1 \{t_photon + 5n\} 1 \{t_photon + 5n + 1p\} 0)
+Ven en 0 pwl(0 0 \{t_photon\} 0 \{t_photon + 1p\} 1 \{t_photon + 8n\} 1 \{t_photon + 8n + 1p\} 0)
 Btrig trig 0 V = v(en) / (1 + exp(-(v(cath) - \{v66/2\}) / 0.02))
 Tphoton trig 0 p_start 0 Z0=50 TD=100p
 Rphoton p_start 0 50
