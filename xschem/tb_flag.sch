@@ -91,7 +91,7 @@ Vphoton photon 0 pwl(0 0
 + \{t_first + 5/f_clk + t_mid\} 0 \{t_first + 5/f_clk + t_mid + 1p\} 1 \{t_first + 5/f_clk + t_mid + 50p\} 1 \{t_first + 5/f_clk + t_mid + 51p\} 0
 + \{t_first + 7/f_clk + t_end\} 0 \{t_first + 7/f_clk + t_end + 1p\} 1 \{t_first + 7/f_clk + t_end + 50p\} 1 \{t_first + 7/f_clk + t_end + 51p\} 0)
 .ic v(win)=\{vdd\}
-* The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
-* the first edge resets it.
-.nodeset v(xse.fb)=\{v33\}
+* The operating point holds the flag latch cleared, as after a clock edge; its power-up state is
+* undefined until the first edge resets it.
+.ic v(xse.fb)=\{v33\}
 .include ../../benches/flag_measure.spice"}

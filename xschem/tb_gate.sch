@@ -58,9 +58,9 @@ C {code_shown.sym} -400 -400 0 0 {name=stimulus only_toplevel=true value="* The 
 Xspad cath 0 0 spad c_spad=\{c_spad\} v_bo=1.0
 * Start with the window latch closed, as the window bench does.
 .ic v(xch.win)=\{vdd\}
-* The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
-* the first edge resets it.
-.nodeset v(xch.xse.fb)=\{v33\}
+* The operating point holds the flag latch cleared, as after a clock edge; its power-up state is
+* undefined until the first edge resets it.
+.ic v(xch.xse.fb)=\{v33\}
 .tran 20p \{t_start + n_cycles/f_clk + 0.1n\} 0 20p
 .control
 run

@@ -61,9 +61,9 @@ Ivt vt_src vt_n0 1u
 XNT vt_n0 vt_n0 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1
 * Start with the window latch closed, as the window bench does.
 .ic v(xch.win)=\{vdd\}
-* The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
-* the first edge resets it.
-.nodeset v(xch.xse.fb)=\{v33\}
+* The operating point holds the flag latch cleared, as after a clock edge; its power-up state is
+* undefined until the first edge resets it.
+.ic v(xch.xse.fb)=\{v33\}
 .tran 20p \{t_first + 4/f_clk + 0.1n\} 0 20p
 .control
 run

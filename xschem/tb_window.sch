@@ -113,9 +113,9 @@ XNT vt_n0 vt_n0 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1
 * the latch and its timer also balance at a middle level, which the solver finds at some conditions,
 * and from there the first window is short.
 .ic v(win)=\{vdd\}
-* The flag latch starts cleared, as after a clock edge; its power-up state is undefined until
-* the first edge resets it.
-.nodeset v(xse.fb)=\{v33\}
+* The operating point holds the flag latch cleared, as after a clock edge; its power-up state is
+* undefined until the first edge resets it.
+.ic v(xse.fb)=\{v33\}
 .tran 20p \{t_first + (n_dark + 2)/f_clk\} 0 20p
 .include ../../benches/window_measure.spice
 .include ../../benches/stress_save.spice"}
