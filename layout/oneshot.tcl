@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] rowcell.tcl]
 
 namespace eval oneshot {
     # Devices by well: name kind length and nets d g s b; widths come from the widths file.
-    # CT and CC are timing capacitors, nfets with their gates on t and d1 and every other
+    # CT and CC are timing capacitors, nfets with their gates on t and cd and every other
     # terminal on vss.
     variable groups {
         nwell {
@@ -17,8 +17,8 @@ namespace eval oneshot {
             dp  pfet 0.5  {cd d1 vdd vdd}
         }
         substrate {
-            dn  nfet 0.5  {cd d1 vss vss}
-            cc  nfet 6    {vss d1 vss vss}
+            cc  nfet 4    {vss cd vss vss}
+            dn  nfet 1    {cd d1 vss vss}
             an  nfet 0.5  {d1 ckb vss vss}
             cn  nfet 0.5  {ckb clk vss vss}
             eb  nfet 0.5  {e1 cd vss vss}

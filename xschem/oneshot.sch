@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {oneshot: from each rising edge of clk, chg low for the charge and win low for the window; the charge ends once AP has charged d1 and CC; a larger iwin current ends the window sooner} -200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=DN L=0.5 W="tcleval([cell_width oneshot dn])" nf="tcleval([cell_fingers oneshot dn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {oneshot: from each rising edge of clk, chg low for the charge and win low for the window; the charge ends once DN has discharged cd and CC; a larger iwin current ends the window sooner} -200 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=DN L=1 W="tcleval([cell_width oneshot dn])" nf="tcleval([cell_fingers oneshot dn])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=d1}
@@ -130,10 +130,10 @@ C {lab_pin.sym} 680 630 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 690 0 1 {name=l98 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 640 660 0 0 {name=l99 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 680 660 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 660 0 0 {name=CC L=6 W="tcleval([cell_width oneshot cc])" nf="tcleval([cell_fingers oneshot cc])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 660 0 0 {name=CC L=4 W="tcleval([cell_width oneshot cc])" nf="tcleval([cell_fingers oneshot cc])" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 630 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 690 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 660 0 0 {name=l103 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 860 660 0 0 {name=l103 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 900 660 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {ipin.sym} -300 -150 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 -110 0 0 {name=p2 lab=iwin}
