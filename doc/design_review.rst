@@ -212,6 +212,9 @@ C12  The stack's slew hand check agreed with   medium   The hand slew comes from
                                                                                                   tests/sizer.test: halved currents give
                                                                                                   -49 % and doubled ones +104 % at ss_hot,
                                                                                                   so a factor of 2 fails the row.
+C13  tt at -40 C: the D18 charge pulse         high     Pulse timed by an inverter chain from a   Rows swing_cold, swing_cold_low,
+     collapsed, cath swung 3.5 V.                       buffered clock edge.                      dark_cold, dark_cold_low,
+                                                                                                  window_swing_cold, window_swing_cold_low.
 ==== ========================================= ======== ========================================= =========================================
 
 Review of the plan changes
@@ -224,16 +227,14 @@ covers it.
 ==== ========================================= ======== ========================================= =========================================
 id   failing case                              severity fix                                       covered by
 ==== ========================================= ======== ========================================= =========================================
-D1   With fixed pulse spacing set for ss_hot   high     The one-shot times its edges from the     charge_gap 0.60, 0.30 and 0.80 ns at tt,
-     the shortest window is about 1.4 ns                real ones; charge_gap at every corner and ss_hot and ff_cold, 0.007 ns at ff, 125
-     there, 2.1 ns at tt and 2.6 ns at                  crossing.                                 C, low supplies, and rows at -40 C, 125 C
-     ff_cold, against 2.0 ns.                                                                     low and the high supplies (signoff sim at
-                                                                                                  commit 272826c). charge_gap_cold at ss
-                                                                                                  has no value (no window opens), listed.
-D2   A photon 100 ps after cath rises through  high     The charge ends within about 0.2 ns of    charge_tail 0.17, 0.37 and 0.08 ns at tt,
-     half swing meets P0 still on, which holds          full at every corner; the photon bench    ss_hot and ff_cold against 0.25 ns; the
-     the avalanche until the charge ends.               measures the wait.                        ss_hot miss is listed (signoff sim at
-                                                                                                  commit 272826c). Step 5:
+D1   With fixed pulse spacing set for ss_hot   high     The one-shot times its edges from the     charge_gap 0.71, 0.60 and 0.81 ns at tt,
+     the shortest window is about 1.4 ns                real ones; charge_gap at every corner and ss_hot and ff_cold, 0.38 ns least at the
+     there, 2.1 ns at tt and 2.6 ns at                  crossing.                                 crossings, and rows at -40 C, 125 C low
+     ff_cold, against 2.0 ns.                                                                     and the high supplies, all met (signoff
+                                                                                                  run at commit f636e14).
+D2   A photon 100 ps after cath rises through  high     The charge ends within about 0.2 ns of    charge_tail 0.15, 0.18 and 0.10 ns at tt,
+     half swing meets P0 still on, which holds          full at every corner; the photon bench    ss_hot and ff_cold against 0.25 ns
+     the avalanche until the charge ends.               measures the wait.                        (signoff run at commit f636e14). Step 5:
                                                                                                   photon.av_delay_ns.
 D3   With v_bo at 1.0 V and a D33 detector     high     The fall is budgeted by its formula (0.3  Sense path and flag, Delay budget at ss_hot, gives the hand sum per
      behind a v33 cascode (trip at most 2.2             ns, taken from wiring), with a detector   photon time at ss_hot for v_bo 0.5 and
@@ -278,12 +279,13 @@ M1   ls_6v6 swallowed short charge pulses (1.0 high     ls_6v6's successor passe
                                                                                                   ns) (signoff run of commit 5976565).
                                                                                                   tests/pair_measure.test covers the
                                                                                                   measure.
-M2   A photon 100 ps after cath rises through  high     charge_tail row; the sense path budgeted  start_trip 0.67, 0.84 and 0.53 ns at tt,
+M2   A photon 100 ps after cath rises through  high     charge_tail row; the sense path budgeted  start_trip 0.67, 0.67 and 0.63 ns at tt,
      half swing reaches a 2.2 V trip 1.15,              0.8 ns from the trip; the pull-up widened ss_hot and ff_cold beside a hand estimate
-     1.66 and 0.90 ns after it arrives with             where the start photon needs it.          within 0.09 ns (One-shot and interlock,
-     the shortest charge that the first                                                           Start photon). Wider pull-up devices made
-     shifters pass; 0.82 ns at ss_hot with an                                                     it worse (0.86 ns at 36 um), so P0 and P1
-     ideal gp edge and 27 um pull-up devices.                                                     stay at 27 um. Step 5: the photon bench's
+     1.66 and 0.90 ns after it arrives with             where the start photon needs it.          within 0.13 ns (signoff run at commit
+     the shortest charge that the first                                                           f636e14; One-shot and interlock, Start
+     shifters pass; 0.82 ns at ss_hot with an                                                     photon). Wider pull-up devices made it
+     ideal gp edge and 27 um pull-up devices.                                                     worse (0.86 ns at 36 um), so P0 and P1
+                                                                                                  stay at 27 um. Step 5: the photon bench's
                                                                                                   start photon.
 ==== ========================================= ======== ========================================= =========================================
 
@@ -297,19 +299,16 @@ here with the row or run that covers it.
 id   failing case                              severity fix                                       covered by
 ==== ========================================= ======== ========================================= =========================================
 R1   charge_tail at 0.35 ns let the start      high     Own row start_trip (photon to 2.0 V) at   Rows start_trip and charge_tail on the
-     photon wait 0.89 ns at ss_hot; nothing             most 0.7 ns; charge_tail at most 0.25 ns. window bench, both missed at ss_hot (0.84
-     limited its trip time, and a 2.2 V trip                                                      and 0.37 ns) and listed in
-     sat on the ss_hot stall.                                                                     signoff/pending; met at tt and ff_cold
-                                                                                                  (signoff sim at commit 272826c).
-                                                                                                  tests/window_measure.test covers both
+     photon wait 0.89 ns at ss_hot; nothing             most 0.7 ns; charge_tail at most 0.25 ns. window bench, met at every corner
+     limited its trip time, and a 2.2 V trip                                                      (signoff run at commit f636e14).
+     sat on the ss_hot stall.                                                                     tests/window_measure.test covers both
                                                                                                   measures.
 R2   The end photon placed 100 ps before the   high     The end photon sits 100 ps before gn      The photon bench places the end photon
      one-shot ends lands up to one ls_3v3               rises through N0's threshold; the window  from gn's crossing of a replica N0
      delay before N0 turns on, and a window             gate is taken from gn.                    threshold, and the sense cell's window
      gate timed from the one-shot masks the                                                       gate is taken from gn. missed_corners
-     real end of every window, yet missed                                                         reads 1 at tt and ff_cold, the end
-     reads 0.                                                                                     photon, listed in signoff/pending
-                                                                                                  (signoff run at commit ea4fbe1).
+     real end of every window, yet missed                                                         reads 0 at every corner on the schematic
+     reads 0.                                                                                     (signoff run at commit f636e14).
 R3   A photon in one of the window bench's     high     window_min_ns and swing_v from the dark   The window bench measures four dark
      four cycles makes window_min_ns read W/2           cycles only; missed from a separate       cycles and puts the start photon in a
      + 0.19 ns and swing_v about 1 V.                   photon cycle.                             fifth (benches/window_measure.spice);

@@ -123,47 +123,43 @@ window_missed for that photon and dark_flags for the dark cycles.
 Dark cycles
 -----------
 
-The figures come from ``signoff sim signoff/gate_channel.toml gate --corner C --schematic
---samples 0`` for C in tt, ss_hot and ff_cold, on the schematic of gate_channel at commit 4ffd328
-(sense cell of commit ad5c79e). Each run also covers the rows at the high supplies (-40 and
-125 C) and on the rail model. The low-supply crossings come from the same command with ``--at
-temp=-40`` at ss_hot and ``--at temp=125 --at vdd=1.62 --at v33=2.97 --at v66=5.94`` at ff_cold.
-Low and high name the supplies of a crossing.
+The figures come from the whole sign-off run ``signoff run signoff/gate_channel.toml`` at commit
+f636e14, on the schematic of gate_channel. Its gate runs at tt, ss_hot and ff_cold also cover
+the rows at -40 C with the corner's and with the low supplies, at the high supplies (-40 and
+125 C) and on the rail model. Low and high name the supplies of a crossing, and ss at -40 C with
+the corner's supplies is the low-supply run.
 
 =================== ====== ====== ====== ===== ====== ====== ======
 condition           swing  rise   fall   dark  power  i66    stress
                     V      V/ns   V/ns   flags mW     uA     V
 =================== ====== ====== ====== ===== ====== ====== ======
-tt                  6.565  9.97   9.63   1     1.58   146.6  1.61
-ss_hot              5.947  6.37   6.00   1     1.27   132.4  2.05
-ff_cold             7.151  15.06  13.59  1     1.95   161.1  0.82
-tt, -40 C, high     7.066  14.14  13.08  0     1.91   158.4  0.83
-tt, 125 C, high     7.199  10.35  8.98   0     1.96   163.9  1.30
-ss, -40 C, low      5.963  8.34   8.92   1     1.26   129.4  1.69
-ss, -40 C, high     6.977  13.26  12.57  1     1.87   155.5  0.85
-ss, 125 C, high     7.163  9.71   8.55   1     1.92   162.0  1.29
-ff, 125 C, low      5.965  7.44   6.75   0     1.31   134.9  2.06
-ff, 125 C, high     7.240  11.03  9.43   0     2.00   165.9  1.29
+tt                  6.294  9.97   9.36   0     1.62   141.3  1.60
+ss_hot              5.596  6.38   5.81   0     1.29   125.2  2.04
+ff_cold             6.949  15.00  13.23  0     2.02   157.4  0.82
+tt, -40 C           6.416  11.46  10.93  0     1.64   142.4  1.25
+tt, -40 C, low      5.942  8.97   9.13   0     1.33   129.8  1.68
+ss, -40 C, low      5.975  8.27   8.68   0     1.32   129.5  1.69
+ff, -40 C, low      5.921  9.72   9.58   0     1.34   130.4  1.68
+tt, -40 C, high     6.865  14.06  12.73  0     1.98   154.8  0.83
+tt, 125 C, high     6.692  10.27  8.69   0     1.98   153.7  1.25
+ss, -40 C, high     6.857  13.14  12.23  0     1.95   153.5  0.85
+ss, 125 C, high     6.592  9.59   8.27   0     1.93   150.7  1.25
+ff, 125 C, high     6.849  10.98  9.13   0     2.04   157.8  1.28
 limit               6.0    5.0    5.0    0     5.0    77.8   0
 =================== ====== ====== ====== ===== ====== ====== ======
 
 Rise and fall are slew_rise_vns and slew_fall_vns, dark is dark_flags, power power_mw, i66
 i66_ua and stress stress_margin_v. The i66 limit is the stretch row rail_current.
 
-Every dark flag in the table is the same event. The flag latch comes up set at the operating
-point, and the first clock edge resets it about 0.3 ns later, so cycle 0 starts with the flag
-high (1.82 V at 1.27 ns at tt). No flag rises in any later cycle at any corner. The rows count a
-flag that is high at the start of a dark cycle, so dark misses wherever the latch comes up set,
-which depends on the corner. The fix belongs in the sense cell: a flag latch that comes up
-cleared, or a reset from the channel's power-up.
-
-The swing misses at ss_hot and at both low-supply crossings (5.947 to 5.965 V), for the reason
-given for window_swing (One-shot and interlock, Charge pulse and tail): with the rail at 5.94 V,
-cath exceeds 6.0 V only through P0's turn-off coupling. The v66 current is 132 to 166 uA against
-the stretch row's 77.8 uA, as expected while cath is charged directly from v66 (vinstack sizer
-architecture, Channel). The two-step charge is the study that aims at that row. Power is below 2.0 mW everywhere. The least
-stress margin, 0.82 V at ff_cold, is LS in the interlock (gate to drain 4.68 V), as in the window
-bench.
+No dark cycle raises a flag at any condition. The swing misses at ss_hot and at -40 C with the
+low supplies, where the rail is 5.94 V and cath exceeds 6.0 V only through P0's turn-off
+coupling (One-shot and interlock, Charge pulse and tail). On the schematic the charge pulse is
+about 0.2 ns shorter than with the extracted one-shot, and the window bench, which runs the
+extracted cells, reaches 6.006 to 6.016 V at -40 C with the low supplies. The v66 current is
+125 to 158 uA against the stretch row's 77.8 uA, as expected while cath is charged directly
+from v66 (vinstack sizer architecture, Channel). The two-step charge is the study that aims at
+that row. Power is 2.04 mW at most. The least stress margin, 0.82 V at ff_cold, is LS in the
+interlock (gate to drain 4.68 V), as in the window bench.
 
 On the rail model (r_rail = 3.87 kohm, c_rail = 8 pF, measured after 15 cycles) the same runs give:
 
@@ -171,104 +167,74 @@ On the rail model (r_rail = 3.87 kohm, c_rail = 8 pF, measured after 15 cycles) 
 condition           swing  rise   fall   dark  power  i66
                     V      V/ns   V/ns   flags mW     uA
 =================== ====== ====== ====== ===== ====== ======
-tt                  5.571  7.11   9.52   0     1.43   122.3
-ss_hot              5.130  4.49   5.93   0     1.16   112.2
-ff_cold             6.043  10.96  13.47  0     1.77   133.9
-ss, -40 C, low      5.072  5.60   8.82   0     1.14   107.9
-ff, 125 C, low      5.228  5.31   6.67   0     1.20   116.2
+tt                  5.094  7.18   8.96   0     1.44   112.1
+ss_hot              4.482  4.56   5.48   0     1.14   98.5
+ff_cold             5.711  10.98  12.83  0     1.81   126.9
 =================== ====== ====== ====== ===== ====== ======
 
-The rail drops by the channel's mean current times 3.87 kohm (0.41 to 0.52 V), so the swing
-meets the stretch row only at ff_cold and the rising slew misses at ss_hot. These rows are
-stretch rows and gate nothing. The dark cycles on the rail model start after the first edge, so
-the flag from the operating point is not among them.
+The rail drops by the channel's mean current times 3.87 kohm (0.38 to 0.49 V), so the swing
+misses the stretch row at every corner and the rising slew misses at ss_hot. These rows are
+stretch rows and gate nothing.
 
 Photons
 -------
 
-The figures come from ``signoff sim signoff/gate_channel.toml photon --corner C --schematic
---samples 0`` on the schematic of gate_channel at commit 84f9a08 (sense cell of commit ad5c79e),
-with the crossings as for the gate bench. Start, middle and end are the delays of the three
-photons, from the photon through 0.5 V to flag through vdd/2, and av_delay_ns is the worst of
-them.
+The figures come from the photon runs of the same sign-off run. Start, middle and end are the
+delays of the three photons, from the photon through 0.5 V to flag through vdd/2, and
+av_delay_ns is the worst of them.
 
-=================== ====== ====== ====== ====== ====== ====== ======
-condition           start  middle end    missed power  delay  stress
-                    ns     ns     ns            mW     0.5 V  V
-=================== ====== ====== ====== ====== ====== ====== ======
-tt                  1.029  0.774  0.541  0      1.69   0.890  1.61
-ss_hot              1.434  0.943  0.712  0      1.37   1.219  2.05
-ff_cold             0.791  0.656  0.435  0      2.07   0.692  0.82
-tt, -40 C, high     0.791                0      2.01          0.83
-tt, 125 C, high     0.991                0      2.09          1.30
-ss, -40 C, low      1.249  0.921  0.582  0      1.36   1.035  1.69
-ss, -40 C, high     0.802                0      1.95          0.85
-ss, 125 C, high     1.029                0      2.04          1.29
-ff, 125 C, low      1.319  0.852  0.636  0      1.42   1.127  2.06
-ff, 125 C, high     0.983                0      2.15          1.29
-limit               1.5    1.5    1.5    0      5.0    1.5    0
-=================== ====== ====== ====== ====== ====== ====== ======
+=================== ====== ====== ====== ====== ====== ======
+condition           start  middle end    missed power  stress
+                    ns     ns     ns            mW     V
+=================== ====== ====== ====== ====== ====== ======
+tt                  0.903  0.761  0.588  0      1.72   1.60
+ss_hot              1.137  0.919  0.692  0      1.36   2.04
+ff_cold             0.730  0.649  0.705  0      2.16   0.82
+tt, -40 C, high     0.754  0.669  0.474  0      2.10   0.83
+tt, 125 C, high     0.804  0.691  0.524  0      2.08   1.25
+ss, -40 C, high     0.779  0.692  0.476  0      2.06   0.85
+ss, 125 C, high     0.826  0.715  0.542  0      2.03   1.25
+ff, 125 C, high     0.793  0.670  0.505  0      2.16   1.28
+tt, v_bo 0.5 V      0.760  0.634  0.483  0      1.71   1.60
+ss_hot, v_bo 0.5 V  0.919  0.747  0.612  0      1.36   2.04
+ff_cold, v_bo 0.5 V 0.626  0.553  0.402  0      2.14   0.82
+limit               1.5    1.5    1.5    0      5.0    0
+=================== ====== ====== ====== ====== ====== ======
 
-The high-supply rows give the worst delay only, in the start column. Delay 0.5 V is
-av_delay_ns at v_bo = 0.5 V, where the avalanche has more overdrive, and no photon is missed
-there either. Every photon raises its flag, and the start photon is the slowest at every corner,
-because it waits for the end of the charge (One-shot and interlock, Start photon). Its 1.434 ns
-at ss_hot leaves 66 ps to the 1.5 ns limit. The photons land 0.088 to 0.109 ns after cath's
-half swing and before gn's threshold, and at 0.500 to 0.504 of the window for the middle one.
-
-Sense cell of commit c1e4a3c
-----------------------------
-
-The sense cell moved on while the runs above were made. After its merge (commit 73e25aa) the
-same commands at tt, ss_hot and ff_cold, without the low-supply crossings, give the following.
-
-========= ====== ====== ====== ===== ====== ====== ====== ======
-corner    swing  rise   fall   dark  power  start  missed delay
-          V      V/ns   V/ns   flags mW     ns            0.5 V
-========= ====== ====== ====== ===== ====== ====== ====== ======
-tt        6.563  9.88   9.37   1     1.62   1.028  1      0.879
-ss_hot    5.948  6.31   5.83   1     1.31   1.441  0      1.195
-ff_cold   7.142  14.93  13.22  0     2.00   0.792  1      1000
-========= ====== ====== ====== ===== ====== ====== ====== ======
-
-Start is the start photon's delay, missed counts at v_bo = 1.0 V, and delay 0.5 V is
-av_delay_ns at v_bo = 0.5 V. With this sense cell the end photon raises no flag at tt and
-ff_cold. It lands 92 and 88 ps before gn reaches N0's threshold, and the flag stays low until the
-next clock edge, so av_delay_ns reads 1000 ns at both corners. At ff_cold the end photon is
-also missed at v_bo = 0.5 V. At ss_hot every photon is seen, with the start photon 59 ps inside
-its limit. The mismatch samples below were run with the earlier sense cell only.
+Every photon raises its flag, at v_bo = 1.0 V and at 0.5 V, where the avalanche has more
+overdrive. The start photon is the slowest everywhere, because it waits for the end of the
+charge (One-shot and interlock, Start photon). Its 1.137 ns at ss_hot leaves 0.36 ns to the
+1.5 ns limit.
 
 Mismatch
 --------
 
-The rows with 30 mismatch samples run at tt with fixed seeds (``signoff sim
-signoff/gate_channel.toml BENCH --corner tt --schematic --samples 30`` for both benches at commit
-84f9a08, with the sense cell of commit ad5c79e).
+The rows with 30 mismatch samples run at tt with fixed seeds in the same sign-off run.
 
 ================= ==================== ==================== ======
 figure            least                greatest             limit
 ================= ==================== ==================== ======
-photon.av_delay   1.004 ns             1.064 ns (sample 24) 1.5 ns
+photon.av_delay   0.874 ns             0.922 ns (sample 3)  1.5 ns
 photon.missed     0                    0                    0
-photon.power      1.674 mW             1.704 mW             5.0 mW
-photon.stress     1.603 V (sample 4)   1.610 V              0 V
-gate.swing        6.526 V (sample 30)  6.597 V              6.0 V
-gate.slew_rise    9.936 V/ns           10.00 V/ns           5.0 V/ns
-gate.slew_fall    9.611 V/ns           9.658 V/ns           5.0 V/ns
-gate.dark         0                    1 (28 samples)       0
-gate.power        1.576 mW             1.586 mW (sample 24) 5.0 mW
-gate.stress       1.603 V (sample 4)   1.610 V              0 V
+photon.power      1.707 mW             1.735 mW (sample 3)  5.0 mW
+photon.stress     1.599 V (sample 22)  1.608 V              0 V
+gate.swing        6.213 V (sample 7)   6.369 V              6.0 V
+gate.slew_rise    9.945 V/ns (s. 25)   10.01 V/ns           5.0 V/ns
+gate.slew_fall    9.323 V/ns (s. 8)    9.396 V/ns           5.0 V/ns
+gate.dark         0                    0                    0
+gate.power        1.615 mW             1.633 mW (sample 16) 5.0 mW
+gate.stress       1.599 V (sample 22)  1.608 V              0 V
 ================= ==================== ==================== ======
 
-In 28 of the 30 samples the flag latch comes up set, so dark misses there for the reason given
-under Dark cycles. Every other row holds with wide margin in every sample.
+Every row holds in every sample.
 
 Run time
 --------
 
-One run of the gate bench takes 17.5 s of ngspice CPU at tt, of which writing the 236 MB of node
-voltages for the stress check is part, and the stress check then takes 37.6 s on that file. One
-photon run takes 3.3 s and its stress check 6.5 s. Measured with ``/usr/bin/time`` on the decks of
-the sample runs above, one thread each. The gate bench therefore meets its 20 s in simulation
-but not with its post script, and each gate run leaves 236 MB in its run folder, about 7 GB for
-the 30 samples.
+One run of the gate bench at tt takes 17.0 s, and the stress check then takes 11.5 s on its 37
+MB of node voltages and source currents. One photon run takes 4.5 s and its stress check 2.2 s.
+Measured with ``/usr/bin/time`` on the decks of the run above, with OMP_NUM_THREADS=1. ngspice
+reported 32.3 s and 7.9 s of CPU for the two runs, more than their wall time, so it used more
+than one thread even then; the cause was not looked into. The gate bench meets its 20 s in
+simulation but not with its post script. The whole sign-off run at commit f636e14 took 12.2
+minutes on 8 cores and 62 minutes of CPU.

@@ -22,7 +22,8 @@ Ports
 ========= ========= ====== ============================================================
 port      direction domain function
 ========= ========= ====== ============================================================
-clk       in        D18    80 MHz clock, a rising edge starts the cycle
+clk       in        D18    80 MHz clock, a rising edge starts the cycle; the figures hold
+                           for edges of 0.1 to 0.5 ns (0 to 100 %)
 iwin      in        D18    window bias current into the mirror diode, 4 to 40 uA
 win       out       D18    window pulse, low while the window is open, to ls_3v3
 chg       out       D18    charge pulse, low while P0 is to be on, to ls_3v3
@@ -46,11 +47,25 @@ vss       supply           ground
 Charge pulse
 ------------
 
-DN, a 1.86 um long nfet, and DP invert clk into node cd. The NAND EA, EB, EC, ED pulls node p
-low while clk is already high and cd has not yet fallen, so p carries one low pulse per rising
-edge. B1 and B2 buffer p into pb and chg. The width of the pulse is the time that DN takes to pull
-cd below the threshold of EB, so it follows the speed of a D18 nfet. P0's on-time is the
-charge pulse plus the offset of the two shifters (Level shifters, Schematic figures of ls_6v6).
+CN and CP invert clk into ckb, AN and AP turn ckb into d1, and DN, 1 um long, discharges node cd
+and the MOS capacitor CC once d1 has risen. The NAND EA, EB, EC, ED pulls node p low while clk
+is high and cd has not yet fallen, so p carries one low pulse per rising edge. B1 and B2 buffer
+p into pb and chg. The pulse lasts as long as the chain takes to pass the edge on to cd, and ED
+and B1N to end it, so every edge that times it is an internal one and the clk edge only sets
+when it starts.
+
+Each inverter is strong for the edge that times the pulse and weak for the edge that restores
+its node while clk is low: CN pulls ckb down, AP pulls d1 up, DN pulls cd down and ED pulls p
+up again, while CP, AN and DP only reset. Most of the pulse is DN's discharge of cd. CC makes
+most of that load a device, so the wiring lengthens the pulse less, and DN's length
+makes the discharge follow the nfet's mobility, so the pulse grows at 125 C, where the stack
+also charges cath more slowly. The D18 gates slow down on the low supplies, where the stack
+needs the longer charge as well. P0's on-time is the charge pulse plus the offset of the two
+shifters (Level shifters, Schematic figures of ls_6v6).
+
+The wiring still counts. At tt, P0 is on for 0.80 ns on the schematic and 0.99 ns with the
+extracted one-shot (gate and window benches of the sign-off run at commit f636e14), so the
+schematic's swing is the lower one wherever the rail limits it.
 
 Window
 ------
@@ -83,7 +98,7 @@ At the start of the window, win falls first, because the charge path crosses one
 and gn falls with it. During the charge, s is low, so gn stays low even when win has risen. The
 charge pulse must be longer than the falling delay of ls_6v6 (0.47 to 0.93 ns over the corners):
 a shorter one would clear s and release it before gp had fallen. The shortest charge pulse that
-the one-shot sends is 0.52 ns at ff_cold, where ls_6v6 falls in 0.47 ns.
+the one-shot sends is 0.66 ns at ff_cold, where ls_6v6 falls in 0.47 ns.
 
 An interlock placed in the one-shot would have added a return from D66 to D18 and ls_3v3's delay
 to every window (design review R4). This one acts on N0's gate after ls_3v3, so the window ends
@@ -99,20 +114,23 @@ One-shot:
 ======== ========== ====== ================================================
 device   W um       L um   function
 ======== ========== ====== ================================================
-DN       5.0        1.86   clk to cd, sets the charge pulse
-DP       2.0               clk to cd, pull-up
-EA, EB   7.0, 7.0          NAND of clk and cd into p, nfets
-EC, ED   4.0, 4.0          NAND pfets
-B1N, B1P 3.0, 15.0         p to pb
-B2N, B2P 5.0, 15.0         pb to chg, drives ls_3v3
+CN, CP   5.0, 2.0          clk to ckb
+AN, AP   2.0, 7.0          ckb to d1
+DN       10.0       1      d1 to cd, times the charge pulse
+DP       3.0               resets cd while clk is low
+CC       5.0        4      timing capacitor on cd (nfet gate)
+EA, EB   5.0, 5.0          NAND of clk and cd into p, nfets
+EC, ED   4.0, 10.0         NAND pfets, ED ends the pulse
+B1N, B1P 5.0, 15.0         p to pb
+B2N, B2P 5.0, 10.0         pb to chg, drives ls_3v3
 SN       5.0               sets win low while pb is high
-RP       6.0               resets win once t has fallen
+RP       5.0               resets win once t has fallen
 FN, FP   1.0, 3.0          win to w
 KN, KP   0.42       2      keeper of win from w
 TP       3.0               charges t while the window is closed
 TS       2.0               connects t to the mirror while it is open
 MO, MD   4.0, 4.0   1      window mirror, output and diode
-CT       2.0        2      timing capacitor on t (nfet gate)
+CT       4.0        1      timing capacitor on t (nfet gate)
 ======== ========== ====== ================================================
 
 Interlock:
@@ -134,7 +152,7 @@ KB       0.42       1      keeper of nb from gn
 ON, OP   4.0, 8.0          output inverter, drives N0
 ======== ========== ====== ================================================
 
-The one-shot has 21 devices with 98.8 um of gate width, the interlock 17 with 39.9 um.
+The one-shot has 26 devices with 124.8 um of gate width, the interlock 17 with 39.9 um.
 
 Window bench
 ------------
@@ -198,82 +216,110 @@ never closes in time and the next cycle starts short.
 ========= ======== ======== ========
 iwin      tt       ss_hot   ff_cold
 ========= ======== ======== ========
-6 uA      7.46 ns  6.86 ns  7.66 ns
-10 uA     4.77 ns  4.44 ns  4.89 ns
-40 uA     1.53 ns  1.73 ns  1.45 ns
+6 uA      7.41 ns  6.91 ns  7.56 ns
+10 uA     4.78 ns  4.53 ns  4.85 ns
+40 uA     1.63 ns  1.90 ns  1.50 ns
 ========= ======== ======== ========
 
 Windows from ``signoff sim signoff/gate_channel.toml window --corner C --samples 0`` on the
-extracted cells at commit 272826c, the 10 uA column from the same command with ``--at
+extracted cells at commit f636e14, the 10 uA column from the same command with ``--at
 i_win=1e-5``.
 
 Charge pulse and tail
 ---------------------
 
-DN is drawn at 5.0 um and 1.86 um long, one finger, so that the one-shot stays inside its
-allocation. The wiring of the extracted cells (cd 9 fF, p 17 fF and pb 21 fF) lengthens the
-charge pulse against the schematic, and at 5.0 um with 1.96 um length charge_tail read 0.279 ns
-and start_trip 0.774 ns at tt. A width of 5.25 um fixed tt but needed a second finger, 1505 um2.
-The shorter length gives the same pulse in one finger.
+The charge pulse (p below vdd/2) and P0's on-time (gp below its midpoint) grow where the stack
+needs a longer charge: at ss_hot, on the low supplies and at 125 C. The swing is the window
+bench's swing_v.
 
-The charge pulse still does not follow the corner as the stack does. It is set by a D18 nfet and
-D18 gates on 1.62 V, and at ss_hot it ends about 0.1 ns too late for charge_tail and start_trip
-while tt holds both. At ss and -40 C the one-shot fails outright: p falls for about 0.5 ns, but
-B1's pfet, with about 0.5 V of drive there, lifts pb only to 0.9 V before p rises again, so chg
-never falls, win never falls and no window opens (tt at -40 C still passes, with a swing of
-3.36 V). A wider B1 pfet (25 and 30 um, scratch runs at commit 272826c) loads p further and
-makes it worse, so that tt at -40 C fails too. The pulse generator must be redesigned, for
-example with the pulse timed in D33, where a gate is about 2.5 times faster.
+=================== ======== ======== ======
+condition           pulse    P0 on    swing
+                    ns       ns       V
+=================== ======== ======== ======
+tt                  0.99     0.99     6.517
+ss_hot              1.40     1.38     5.798
+ff_cold             0.66     0.68     7.184
+tt, -40 C           0.94     0.94     6.615
+tt, -40 C, low      1.31     1.35     6.011
+ss, -40 C, low      1.51     1.53     6.016
+ff, -40 C, low      1.12     1.19     6.006
+ss, -40 C, high     0.83     0.80     7.157
+tt, 125 C, high     0.85     0.84     6.733
+ff, 125 C, low      1.11     1.16     5.829
+ff, 125 C, high     0.77     0.80     6.937
+=================== ======== ======== ======
 
-At ss_hot the rail is 5.94 V, and cath exceeds 6.0 V only through the charge that P0's turn-off
-couples into it after cath has settled. That takes P0 on well past 95 %, which charge_tail and
-start_trip forbid. Three attempts on the window bench at ss_hot, each a scratch copy of the
-decks of commit 9bbd8be with only the widths changed, show it:
+Low and high name the supplies (1.62, 2.97 and 5.94 V or 1.98, 3.63 and 7.26 V); the runs are
+those of Results. The longest pulse, 1.51 ns at ss, -40 C, stays 0.5 ns inside the widths that
+ls6_pulse_cold sweeps (0.6 to 2.0 ns).
+
+Where the rail is 5.94 V (ss_hot and every low-supply condition), cath exceeds 6.0 V only
+through the charge that P0's turn-off couples into it after cath has settled. At -40 C the
+longer pulse keeps P0 on long enough for that, at ss_hot and at 125 C it does not, and a pulse
+that did would break charge_tail and start_trip. Three attempts on the window bench at ss_hot
+with the earlier one-shot (scratch copies of the decks of commit 9bbd8be, only the widths
+changed) show that no pulse or pull-up width reaches 6.0 V there within those rows:
 
 =============================== ======== ======== ======== ========
 attempt                         swing V  tail ns  trip ns  window ns
 =============================== ======== ======== ======== ========
-DN 2.0 um (longest charge)      5.993    1.05     1000     2.66
-P0 and P1 36 um, DN 5.0 um      5.937    0.39     0.86     1.83
-P0 and P1 55 um, DN 7.0 um      5.868    0.41     0.79     1.62
+longest charge                  5.993    1.05     1000     2.66
+P0 and P1 36 um                 5.937    0.39     0.86     1.83
+P0 and P1 55 um                 5.868    0.41     0.79     1.62
 =============================== ======== ======== ======== ========
 
 Wider pull-up devices load gp, so ls_6v6 turns P0 off later and the tail grows, and at 55 um
 charge_gap falls below zero at ff, 125 C with the high supplies. In the first row the start
 trip comes after the end of the transient.
 
+Clock edge
+----------
+
+The benches drive clk from a source with 0.1 ns edges. With 0.5 ns edges (``--at
+t_edge=5e-10``, commit f636e14) the charge pulse changes by 0.02 ns at most, and every row of
+the window bench that holds at 0.1 ns still holds (start_trip 0.678, 0.697 and 0.623 ns at tt,
+ss_hot and ff_cold). With clk from a sky130_fd_sc_hd__clkbuf_8 on vdd, at tt, -40 C and the
+low supplies, cath swings 6.011 V and the pulse is 1.33 ns, as with the bench source (a copy of
+that run's deck with the clock source feeding the buffer).
+
 Results
 -------
 
-The figures come from ``signoff sim signoff/gate_channel.toml window --corner C --samples 0``
-for C in tt, ss_hot and ff_cold on the extracted cells at commit 272826c. Each run also covers
-the rows at -40 C, at 125 C with the low supplies, at the high supplies and at 6 uA, so ss at
--40 C is ss_hot's -40 C run and ff at 125 C with the low supplies is ff_cold's.
+The figures come from the whole sign-off run ``signoff run signoff/gate_channel.toml`` at commit
+f636e14, extracted cells. Its window runs at tt, ss_hot and ff_cold also cover the rows at -40 C
+with the corner's and with the low supplies, at 125 C with the low supplies, at the high
+supplies and at 6 uA, so ss at -40 C is ss_hot's -40 C run and ff at 125 C with the low
+supplies is ff_cold's.
 
 =================== ====== ====== ====== ====== ====== ====== ======
 condition           window swing  gap    tail   rise   trip   stress
                     ns     V      ns     ns     ns     ns     V
 =================== ====== ====== ====== ====== ====== ====== ======
-tt                  1.53   6.553  0.60   0.17   0.41   0.67   1.58
-ss_hot              1.73   5.916  0.30   0.37   0.58   0.84   2.03
-ff_cold             1.45   7.075  0.80   0.08   0.29   0.53   1.18
-ss, -40 C           none   none   none   none   none   none   none
-ff, 125 C, low      1.47   5.935  0.007  0.49
-ss, -40 C, high     none   none   none   none   none   none   none
-ff, 125 C, high     1.27   7.253  0.20   0.24
+tt                  1.63   6.517  0.71   0.15   0.41   0.67   1.58
+ss_hot              1.90   5.798  0.60   0.18   0.59   0.67   2.02
+ff_cold             1.50   7.184  0.81   0.10   0.30   0.63   1.18
+tt, -40 C           1.76   6.615  0.88   0.21   0.35   0.68   1.54
+tt, -40 C, low      2.26   6.011  1.02   0.48   0.41   0.89   1.79
+ss, -40 C, low      2.71   6.016  1.25   0.59   0.45   0.97   1.75
+ff, -40 C, low      1.94   6.006  0.84   0.40   0.38   0.82   1.83
+ff, 125 C, low      1.52   5.829  0.38   0.15   0.51   0.69   2.04
+ss, -40 C, high     1.69   7.157  0.92   0.12   0.34   0.62   1.16
+tt, 125 C, high     1.37   6.733  0.49   0.04   0.43   0.62   1.34
+ff, 125 C, high     1.30   6.937  0.43   0.05   0.42   0.65   1.35
 limit               2.0    6.0    0      0.25          0.7    0
 =================== ====== ====== ====== ====== ====== ====== ======
 
 Window is window_min_ns at 40 uA, gap charge_gap_ns, tail charge_tail_ns, rise rise_95_ns and
-trip start_trip_ns. Every row is met at tt and ff_cold. At ss_hot window_swing, charge_tail and
-start_trip miss. At ss, -40 C, with either set of supplies, no window opens (Charge pulse and
-tail), so the measures stop with an error and the rows at -40 C have no value at ss_hot.
-charge_gap is 0.007 ns at ff, 125 C with the low supplies, met without margin. The crossings
-without a row of their own are listed as they are.
+trip start_trip_ns. The window, gap, tail and trip rows are met at the three corners, and
+window_swing at tt and ff_cold. window_swing misses at ss_hot, where the rail is 5.94 V (Charge
+pulse and tail). The rows at -40 C (window_swing_cold, window_swing_cold_low, charge_gap_cold)
+are met at every corner. Tail and trip have rows at the corners only. At -40 C with the low
+supplies the longer pulse puts them at 0.40 to 0.59 ns and 0.82 to 0.97 ns, and the window at
+ss, -40 C is 2.71 ns.
 
-The window row with 30 mismatch samples at tt is met in the sign-off run (Run times). No device
-of the one-shot comes near its ratings. The least stress margin of the bench, 1.18 V at
-ff_cold, is ls_6v6's sh.
+The window row with 30 mismatch samples at tt is met in the same run (1.57 to 1.70 ns). No
+device of the one-shot comes near its ratings. The least stress margin of the bench, 1.16 V at
+ss, -40 C with the high supplies, is ls_6v6's sh.
 
 The fault iwin_mirror_shorted (tests/faults/iwin_mirror_shorted.patch) ties the gate of MO to
 vss in the schematic and in the layout's device table. The timing node then never discharges,
@@ -293,15 +339,14 @@ waveforms of the same runs, at gp's rising midpoint in the photon cycle.
 corner    rise   tail   stall  estimate measured error
           ns     ns     V      ns       ns       ns
 ========= ====== ====== ====== ======== ======== ========
-tt        0.41   0.17   2.62   0.58     0.67     -0.09
-ss_hot    0.58   0.37   1.93   0.85     0.84     +0.01
-ff_cold   0.29   0.08   3.75   0.48     0.53     -0.05
+tt        0.41   0.15   2.62   0.56     0.67     -0.11
+ss_hot    0.59   0.18   1.95   0.67     0.67     -0.01
+ff_cold   0.30   0.10   3.60   0.50     0.63     -0.13
 ========= ====== ====== ====== ======== ======== ========
 
 The runs are those of Results. At ss_hot the stall at gp's midpoint is already below 2.0 V, so
-the last term is taken as zero. Elsewhere the estimate runs 0.05 to 0.09 ns short, because P0
-does not stop at gp's midpoint but still feeds cath while gp finishes its slow rise. At ss_hot
-the trip misses by 0.14 ns, nearly all of it the charge tail.
+the last term is taken as zero. Elsewhere the estimate runs 0.11 to 0.13 ns short, because P0
+does not stop at gp's midpoint but still feeds cath while gp finishes its slow rise.
 
 Supply currents
 ---------------
@@ -312,15 +357,17 @@ Means over the three dark cycles after the first, at the shortest setting, runs 
 corner    one-shot interlock ls_3v3   v33      v66
           vdd, uA  v33, uA   vdd, uA  uA       uA
 ========= ======== ========= ======== ======== ========
-tt        102.2    31.5      18.1     192.5    160.9
-ss_hot    95.8     28.0      16.3     170.4    145.8
-ff_cold   108.7    34.0      20.0     220.5    175.4
+tt        126.7    35.7      18.1     193.3    165.7
+ss_hot    117.1    30.6      16.2     170.7    147.8
+ff_cold   136.4    39.7      20.0     222.0    183.5
 ========= ======== ========= ======== ======== ========
 
-The one-shot's own current is its figure less the 40 uA of the window pin. The interlock takes
-3.1 to 4.5 uA from gp, that is from v66 through ls_6v6's output (tt 3.3, ss_hot 3.1, ff_cold
-4.5 uA, read with a 0 V source in series with LA in scratch copies of the decks of commit 7d1ea84,
-before the merge of the new ls_6v6), mostly to charge x from ground to v66 in each cycle. That current lies outside the v66 budget of the plan.
+The one-shot's own current is its figure less the 40 uA of the window pin, 0.16 mW at tt against
+its 0.3 mW share of the power budget. The interlock takes 3.1 to 4.5 uA from gp, that is from
+v66 through ls_6v6's output (tt 3.3, ss_hot 3.1, ff_cold 4.5 uA, read with a 0 V source in
+series with LA in scratch copies of the decks of commit 7d1ea84, before the merge of the new
+ls_6v6), mostly to charge x from ground to v66 in each cycle. That current lies outside the v66
+budget of the plan.
 
 Layout and area
 ---------------
@@ -331,12 +378,12 @@ row. The tracks of the nets that set the timing are placed nearest the row (t, w
 one-shot, c1 to c3 and the path from x to gn in the interlock).
 
 The one-shot's tracks are packed. Nets whose track segments stand at least 1.0 um apart share
-a track height, and its 13 nets take 8 tracks instead of 13. The nearest nets are placed first,
-in their order, and the others follow by left edge, each on the lowest track with room. The
-interlock keeps a track per net.
+a track height, so its 15 nets take 9 tracks. The nearest nets are placed first, in their order,
+and the others follow by left edge, each on the lowest track with room. The interlock keeps a
+track per net.
 
 The one-shot has an n-well on vdd at each end. The charge devices sit at the left boundary
-between n-well and substrate, and the timer and the window latch at the right one, so that t, w
+between n-well and substrate, the chain's pfets on one side and CC, DN, AN and CN on the other, and the timer and the window latch at the right one, so that t, w
 and win stay short. The interlock starts with LA in an n-well of its own on gp, inside a p+ ring
 on vss, because that well rises to v66. LB and LS follow in p-well islands on y and s, in a deep
 n-well on v33 with an n+ ring on v33 and a p+ ring on vss around it. The inverters I1 to I3 sit
@@ -345,44 +392,35 @@ beside each other, then the NAND and the output inverter.
 ========= ======= ================= ======= ==========
 cell      devices outline, um       um2     allocation
 ========= ======= ================= ======= ==========
-oneshot   21      85.07 x 13.72     1167    1500 um2
+oneshot   26      102.92 x 14.42    1484    1500 um2
 interlock 17      80.05 x 20.17     1633    none
 ========= ======= ================= ======= ==========
 
-The interlock's area is from ``make views`` at commit 272826c, the one-shot's at commit da90280.
-Both cells pass DRC and LVS in ``signoff run signoff/gate_channel.toml --only drc,lvs,pex`` at
-commit c652677, with DN then at 5.25 um in two fingers (1505 um2), and again at commit da90280
-with the one-shot's tracks packed. The interlock takes more than the 1100 um2 scaled from
-ls_3v3, for LA's ring and the deep n-well.
+Both areas are from the sign-off run at commit f636e14, which also passes DRC, LVS and
+extraction for both cells. The interlock takes more than the 1100 um2 scaled from ls_3v3, for
+LA's ring and the deep n-well. The one-shot holds its 1500 um2 (row oneshot_area) with EA and EB
+at 5 um, B2P at 10 um and RP at 5 um, each a finger narrower than in the one-shot without the
+chain.
 
 Note that the guard ring check cannot judge the interlock, because it requires a v66 port, which
 the interlock does not have. The check was run once on a copy of the GDS with a v66 label added
 on gp, and it found both the deep n-well and LA's n-well inside closed p+ rings on vss.
 
-The wiring adds 5 to 21 fF to every inner net of both cells (t 9 fF, cd 9 fF, w and win 14 fF,
-p 17 fF and pb 21 fF in the one-shot, c1 7 fF and c2 13 fF in the interlock). It lengthens the
-window at a low iwin current by about 3 ns and the charge pulse by about 10 %, which is why the
-pin's range starts at 6 uA and DN is 1.86 um long (Charge pulse and tail). With DN at 1.86 um
-and a track per net the one-shot measured 85.07 x 17.22 um, 1465 um2 (``make views`` at commit
-272826c). With packed tracks it measures 85.07 x 13.72 um, 1167 um2, and the row oneshot_area
-holds it to 1500 um2.
-
-Packing lowers the wiring of most one-shot nets by up to 3 fF (p 14 fF, clk 11 fF, iwin 5 fF)
-and raises it on w by 0.8 fF and on win by 0.3 fF (extraction at commit da90280). The bench
-figures of this datasheet were taken with a track per net and have not been repeated on the
-packed layout.
+The wiring adds 5 to 24 fF to every inner net of the one-shot (t 8 fF, ckb 13 fF, d1 14 fF,
+cd 16 fF, w and win 15 fF, p 19 fF and pb 24 fF, extraction of the run at commit f636e14) and 7
+to 13 fF in the interlock (c1 7 fF, c2 13 fF). It lengthens the window at a low iwin current by
+about 3 ns, which is why the pin's range starts at 6 uA, and P0's on-time at tt by 0.19 ns
+against the schematic (Charge pulse).
 
 Open items
 ----------
 
-- At ss and -40 C no window opens, with low or high supplies, because the charge pulse dies in
-  B1 (Charge pulse and tail). The rows at -40 C have no value at ss_hot. The pulse generator
-  must be redesigned.
-- charge_tail (0.37 ns) and start_trip (0.84 ns) miss at ss_hot, because the D18 pulse does not
-  follow the corner as the stack's charge does.
-- window_swing at ss_hot (5.916 V): the rail is 5.94 V there, and the three attempts of Charge
-  pulse and tail show no charge pulse or pull-up width that reaches 6.0 V within charge_tail and
-  start_trip.
-- charge_gap at ff, 125 C with the low supplies is 0.007 ns, met without margin.
+- window_swing at ss_hot (5.798 V): the rail is 5.94 V there, and the attempts of Charge pulse
+  and tail show no charge pulse or pull-up width that reaches 6.0 V within charge_tail and
+  start_trip. The low-supply conditions at -40 C reach 6.006 to 6.016 V only through P0's
+  turn-off coupling, and at 125 C with the low supplies cath stops at 5.83 V.
+- On the schematic the charge pulse is shorter than with the extracted cells, so the gate bench's
+  swing_cold at ss (5.975 V) and swing_cold_low (5.92 to 5.98 V) miss there, while the window
+  bench meets both on the extracted cells (Gating channel).
 - The interlock takes charge from gp (v66) outside the plan's v66 budget, and 1633 um2 that the
   area budget does not allocate. The guard ring check cannot judge it (Layout and area).
