@@ -1,8 +1,8 @@
 Clamp and power sequences
 =========================
 
-The clamp keeps v66 minus v33 below 5.5 V when v33 collapses while v66 is still held up by its
-decoupling. Without it, the cascodes' gates would fall with v33 and P1 would see up to 7.26 V
+The clamp keeps v66 minus v33 below 5.5 V when v33 collapses in 1 us or slower while v66 is
+still held up by its decoupling. Without it, the cascodes' gates would fall with v33 and P1 would see up to 7.26 V
 across its gate oxide (design review L1). In normal operation the doubler makes v66 exactly twice
 v33, so the clamp compares the upper half of the rail (v66 - v33) with the lower half (v33) and
 switches v66 into v33 once v33 falls below about 43 % of v66. A trip set by the strength ratio of
@@ -206,7 +206,9 @@ ff, 125 C, low supplies                         4.66
 ff, 125 C, high supplies                        5.41
 =============================================== ======
 
-The clamp therefore holds v66 - v33 within 5.5 V for a collapse of 100 ns or slower at every
-corner and crossing. Two combinations that the sign-off also runs, tt and ss at 125 C with high
-supplies, reach 5.50 and 5.62 V at 100 ns, and every combination holds within 5.46 V at 120 ns.
+The clamp protects the channel for a collapse of v33 in 1 us or slower (rows clamp_hold and
+stress_powerup). A collapse of 100 ns is too fast at 125 C with the high supplies. There v66 -
+v33 reaches 5.50 and 5.62 V at tt and ss, and with the clock stopped inside a window cath floats
+high and discharges only one junction above the falling v66, so P1's gate oxide exceeds its
+5.5 V rating at tt, ss and ff. Every combination keeps v66 - v33 within 5.46 V at 120 ns.
 The five-diode clamp it replaces reached 5.66 V at tt for 100 ns.

@@ -20,7 +20,7 @@ Ports
 port  direction domain     function
 ===== ========= ========== ===========================================================
 clk   in        vdd        80 MHz clock, a rising edge opens the window
-iwin  in        vdd        window bias current, 4 to 40 uA, a larger current gives a
+iwin  in        vdd        window bias current, 6 to 40 uA, a larger current gives a
                            shorter window
 cath  out       v33 to v66 SPAD cathode through its bond pad
 flag  out       vdd        avalanche seen in this window, high until the next clock edge
@@ -33,12 +33,12 @@ vss   supply               ground
 Nominal window
 --------------
 
-The gate and photon benches run at iwin = 10 uA. This gives a window of 3.2 to 3.6 ns over the
-corners (One-shot and interlock, Window pin), well inside the one-shot's range of 4 to 40 uA and
-close to the middle of that range on a logarithmic scale (12.6 uA). At 40 uA the window is set by
-the charge and the interlock alone, and at 4 uA it is 6.9 ns at ss_hot, where an end photon's
-flag just fits before the next clock edge. At 10 uA an end photon's flag rises more than 6 ns
-before that edge at every corner, and the window pin takes 18 uW of the power.
+The gate and photon benches run at iwin = 10 uA, inside the one-shot's range of 6 to 40 uA.
+With the extracted one-shot this gives a window of 4.53 to 4.85 ns over the corners (One-shot
+and interlock, Window pin). At 40 uA the window is set by the charge and the interlock alone.
+On the schematic, which these benches run, the window at 10 uA is shorter, and an end photon's
+flag rises 6.2 to 7.2 ns before the next clock edge (photon runs of the sign-off run at commit
+f636e14). The window pin takes 18 uW of the power.
 
 Benches
 -------

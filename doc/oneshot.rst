@@ -24,7 +24,7 @@ port      direction domain function
 ========= ========= ====== ============================================================
 clk       in        D18    80 MHz clock, a rising edge starts the cycle; the figures hold
                            for edges of 0.1 to 0.5 ns (0 to 100 %)
-iwin      in        D18    window bias current into the mirror diode, 4 to 40 uA
+iwin      in        D18    window bias current into the mirror diode, 6 to 40 uA
 win       out       D18    window pulse, low while the window is open, to ls_3v3
 chg       out       D18    charge pulse, low while P0 is to be on, to ls_3v3
 vdd       supply           1.8 V

@@ -221,10 +221,10 @@ ss_hot    3.0 uA     8.13      12.48        2.9 uA: 8.13 ns, missed
 ff_cold   3.0 uA     10.05     12.05        2.7 uA: the window no longer ends
 ========= ========== ========= ============ ================================
 
-The longest usable window is therefore about 9.4 ns at tt, 8.1 ns at ss_hot and 10.0 ns at
-ff_cold. At ss_hot the 3 uA setting leaves only 20 ps before the edge. The one-shot's longest
-setting (4 uA) gives 7.2, 6.4 and 7.7 ns in this bench, with the end photon's flag 10.05, 10.50
-and 9.71 ns after its edge.
+These runs had the schematic one-shot of commit 17400c5. With it, the longest usable window was
+about 9.4 ns at tt, 8.1 ns at ss_hot and 10.0 ns at ff_cold. With the extracted one-shot the
+longest setting is 6 uA (One-shot and interlock, Window pin), and a lower current makes the
+window run past the next clock edge.
 
 Open items
 ----------
