@@ -210,8 +210,8 @@ sooner, until the window is set by the charge and the interlock alone. At 40 uA 
 before P0 is off at every corner, so the shortest window is the charge, the charge gap and the
 fall of cath. At 6 uA, the longest setting, the window is at least 6 ns at every corner and
 closes within its clock cycle (row window_long). Do not set the pin below 6 uA: at 4 uA the
-window of the extracted cells runs past the next clock edge (10.6 ns at tt), so the window
-never closes in time and the next cycle starts short.
+window of the extracted cells runs past the next clock edge, the one-shot skips that edge, and
+cath is charged only in every other cycle.
 
 ========= ======== ======== ========
 iwin      tt       ss_hot   ff_cold
