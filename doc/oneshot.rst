@@ -422,5 +422,9 @@ Open items
 - On the schematic the charge pulse is shorter than with the extracted cells, so the gate bench's
   swing_cold at ss (5.975 V) and swing_cold_low (5.92 to 5.98 V) miss there, while the window
   bench meets both on the extracted cells (Gating channel).
+- At ss, -40 C with the low supplies the charge pulse is longest (1.51 ns), so the window at
+  40 uA is 2.71 ns against the 2.0 ns of the corners' row, with charge_tail 0.59 ns and
+  start_trip 0.97 ns. At ff, 125 C with the high supplies window_long is 5.90 ns. No row holds
+  these crossings (Corner crossings).
 - The interlock takes charge from gp (v66) outside the plan's v66 budget, and 1633 um2 that the
   area budget does not allocate. The guard ring check cannot judge it (Layout and area).
