@@ -18,6 +18,11 @@ whole sign-off of gate_channel           8efcda8 ``taskset -c 0,1 signoff run   
                                                  signoff/gate_channel.toml``         (407 s CPU)
 whole sign-off of gate_channel           d2c95e3 as above                            537 s wall
                                                                                      (750 s CPU)
+whole sign-off of gate_channel           f636e14 ``signoff run                       730 s wall
+                                                 signoff/gate_channel.toml`` on 8    (3744 s CPU)
+                                                 cores
+CI                                       edd3372 ``taskset -c 0,1 bash .ci/run``     2367 s wall (3)
+CI                                       00fcac7 ``taskset -c 0,1 bash .ci/run``     1890 s wall (3)
 CI                                       e98cc41 ``taskset -c 0,1 bash .ci/run``     1113 s wall (3)
 CI                                       f8d7aca ``taskset -c 0,1 bash .ci/run``     1142 s wall (1)
 CI                                       3ce2539 ``taskset -c 0,1 bash .ci/run``     1122 s wall (2)
@@ -41,6 +46,11 @@ margin per sequence).
 the time is high.
 
 (3) The machine was nearly idle apart from this run (load average 1 to 2).
+
+At commit edd3372 the sign-off's spec rows took 1791 s and its faults 375 s of the 2367 s. The
+gate bench, now run at -40 C with two sets of supplies besides the corners, the high supplies
+and the rail model, takes most of the spec time; CI stays inside its 50 minutes with 11
+minutes to spare.
 
 At commit f8d7aca the sign-off's spec rows took 671 s and its faults 335 s of the 1142 s, against
 the 50-minute budget.
