@@ -19,7 +19,8 @@ Ports
 ===== ========= ========== ===========================================================
 port  direction domain     function
 ===== ========= ========== ===========================================================
-clk   in        vdd        80 MHz clock, a rising edge opens the window
+clk   in        vdd        80 MHz clock, a rising edge opens the window; the figures
+                           hold for a 50 % duty cycle (clk high for 6.25 ns)
 iwin  in        vdd        window bias current, 6 to 40 uA, a larger current gives a
                            shorter window
 cath  out       v33 to v66 SPAD cathode through its bond pad

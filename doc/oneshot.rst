@@ -23,7 +23,8 @@ Ports
 port      direction domain function
 ========= ========= ====== ============================================================
 clk       in        D18    80 MHz clock, a rising edge starts the cycle; the figures hold
-                           for edges of 0.1 to 0.5 ns (0 to 100 %)
+                           for edges of 0.1 to 0.5 ns (0 to 100 %) and a 50 % duty cycle
+                           (clk high for 6.25 ns)
 iwin      in        D18    window bias current into the mirror diode, 6 to 40 uA
 win       out       D18    window pulse, low while the window is open, to ls_3v3
 chg       out       D18    charge pulse, low while P0 is to be on, to ls_3v3
@@ -55,13 +56,17 @@ and B1N to end it, so every edge that times it is an internal one and the clk ed
 when it starts.
 
 Each inverter is strong for the edge that times the pulse and weak for the edge that restores
-its node while clk is low: CN pulls ckb down, AP pulls d1 up, DN pulls cd down and ED pulls p
-up again, while CP, AN and DP only reset. Most of the pulse is DN's discharge of cd. CC makes
-most of that load a device, so the wiring lengthens the pulse less, and DN's length
-makes the discharge follow the nfet's mobility, so the pulse grows at 125 C, where the stack
-also charges cath more slowly. The D18 gates slow down on the low supplies, where the stack
-needs the longer charge as well. P0's on-time is the charge pulse plus the offset of the two
-shifters (Level shifters, Schematic figures of ls_6v6).
+its node while clk is low: CN pulls ckb down, AP pulls d1 up, DN pulls cd down and ED pulls p up
+again, while CP, AN and DP only reset. They restore ckb, d1 and cd only while clk is low, so
+each pulse starts from the level cd reached in the low part of the period before it: a clock
+high for longer than half the period shortens the next charge pulse, and with clk high for 70 %
+of the period no charge starts at ss_hot, nor at tt and ss at -40 C with the low supplies. The
+benches run clk at 50 % only, so the project has no figures of its own at other duty cycles.
+Most of the pulse is DN's discharge of cd. CC makes most of that load a device, so the wiring
+lengthens the pulse less, and DN's length makes the discharge follow the nfet's mobility, so the
+pulse grows at 125 C, where the stack also charges cath more slowly. The D18 gates slow down on
+the low supplies, where the stack needs the longer charge as well. P0's on-time is the charge
+pulse plus the offset of the two shifters (Level shifters, Schematic figures of ls_6v6).
 
 The wiring still counts. At tt, P0 is on for 0.80 ns on the schematic and 0.99 ns with the
 extracted one-shot (gate and window benches of the sign-off run at commit f636e14), so the
