@@ -57,16 +57,16 @@ when it starts.
 
 Each inverter is strong for the edge that times the pulse and weak for the edge that restores
 its node while clk is low: CN pulls ckb down, AP pulls d1 up, DN pulls cd down and ED pulls p up
-again, while CP, AN and DP only reset. They restore ckb, d1 and cd only while clk is low, so
-each pulse starts from the level cd reached in the low part of the period before it: a clock
-high for longer than half the period shortens the next charge pulse, and with clk high for 70 %
-of the period no charge starts at ss_hot, nor at tt and ss at -40 C with the low supplies. The
-benches run clk at 50 % only, so the project has no figures of its own at other duty cycles.
-Most of the pulse is DN's discharge of cd. CC makes most of that load a device, so the wiring
-lengthens the pulse less, and DN's length makes the discharge follow the nfet's mobility, so the
-pulse grows at 125 C, where the stack also charges cath more slowly. The D18 gates slow down on
-the low supplies, where the stack needs the longer charge as well. P0's on-time is the charge
-pulse plus the offset of the two shifters (Level shifters, Schematic figures of ls_6v6).
+again, while CP, AN and DP only reset. Since ckb, d1 and cd are restored only then, each pulse
+starts from the level cd reached in the low part of the period before it: a clock high for
+longer than half the period shortens the next charge pulse, and with clk high for 70 % of the
+period no charge starts at ss_hot, nor at tt and ss at -40 C with the low supplies. The benches
+run clk at 50 % only, so the project has no figures of its own at other duty cycles. Most of the
+pulse is DN's discharge of cd. CC makes most of that load a device, so the wiring lengthens the
+pulse less, and DN's length makes the discharge follow the nfet's mobility, so the pulse grows
+at 125 C, where the stack also charges cath more slowly. The D18 gates slow down on the low
+supplies, where the stack needs the longer charge as well. P0's on-time is the charge pulse plus
+the offset of the two shifters (Level shifters, Schematic figures of ls_6v6).
 
 The wiring still counts. At tt, P0 is on for 0.80 ns on the schematic and 0.99 ns with the
 extracted one-shot (gate and window benches of the sign-off run at commit f636e14), so the

@@ -18,9 +18,13 @@ whole sign-off of gate_channel           8efcda8 ``taskset -c 0,1 signoff run   
                                                  signoff/gate_channel.toml``         (407 s CPU)
 whole sign-off of gate_channel           d2c95e3 as above                            537 s wall
                                                                                      (750 s CPU)
+whole sign-off of gate_channel           16e8bc2 ``signoff run                       1421 s wall
+                                                 signoff/gate_channel.toml`` on 8    (7755 s CPU)
+                                                 cores                               (4)
 whole sign-off of gate_channel           f636e14 ``signoff run                       730 s wall
                                                  signoff/gate_channel.toml`` on 8    (3744 s CPU)
                                                  cores
+CI                                       16e8bc2 ``taskset -c 0,1 bash .ci/run``     3835 s wall (4)
 CI                                       edd3372 ``taskset -c 0,1 bash .ci/run``     2367 s wall (3)
 CI                                       00fcac7 ``taskset -c 0,1 bash .ci/run``     1890 s wall (3)
 CI                                       e98cc41 ``taskset -c 0,1 bash .ci/run``     1113 s wall (3)
@@ -47,10 +51,14 @@ the time is high.
 
 (3) The machine was nearly idle apart from this run (load average 1 to 2).
 
+(4) The machine was nearly idle apart from this run, but took about twice the CPU time of the
+one that ran f636e14 and edd3372 for the same design, benches and rows.
+
 At commit edd3372 the sign-off's spec rows took 1791 s and its faults 375 s of the 2367 s. The
 gate bench, now run at -40 C with two sets of supplies besides the corners, the high supplies
-and the rail model, takes most of the spec time; CI stays inside its 50 minutes with 11
-minutes to spare.
+and the rail model, takes most of the spec time; on that machine CI stayed inside its 50
+minutes with 11 minutes to spare. At commit 16e8bc2, on the slower machine of note (4), the spec
+rows took 2899 s and the faults 648 s, and CI took 3835 s, over the 60-minute limit.
 
 At commit f8d7aca the sign-off's spec rows took 671 s and its faults 335 s of the 1142 s, against
 the 50-minute budget.
